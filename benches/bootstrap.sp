@@ -1,0 +1,139 @@
+bootstrapped sampling switch, full-scale steps and hold leakage
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/bootstrap.sp
+
+* supplies
+vcell vdda 0 {vdd}
+vlogic vddd 0 {vdd}
+
+* input steps between 0.2 V and 1.0 V, each in a hold
+vsource source 0 pwl(0 0.2 1u 0.2 1.001u 1.0 6u 1.0 6.001u 0.2)
+rsource source vin 1k
+
+* smp high for one 2.8 MHz period every 5 us
+vsmp smp_source 0 pulse(0 {vdd} 10n 1n 1n 356.14n 5u)
+rsmp smp_source smp_in 50
+xbuffer smp smp_in vddd 0 sg13g2_buf_1
+
+xdut vin vout vbottom smp vdda 0 bootstrap
+
+* top-plate load, 512 units of 4 fF as four plates, plus comparator and routing
+xload1 vout 0 cap_cmim w=18.42u l=18.42u
+xload2 vout 0 cap_cmim w=18.42u l=18.42u
+xload3 vout 0 cap_cmim w=18.42u l=18.42u
+xload4 vout 0 cap_cmim w=18.42u l=18.42u
+xwire_load vout 0 cparasitic c=50f
+
+* input-sampled bottom plates, 32 units
+xbottom_load vbottom 0 cap_cmim w=9.19u l=9.19u
+
+* vout has no dc path in hold, and without a start value the operating point fails at slow
+.ic v(vout)=0.2
+
+.control
+set num_threads=1
+tran 0.1n 10.4u 0 1n
+
+* terminal pairs of every device
+let bottom_switch_gs = abs(v(xdut.gate) - v(vin))
+let bottom_switch_gd = abs(v(xdut.gate) - v(vbottom))
+let bottom_switch_ds = abs(v(vin) - v(vbottom))
+let switch_gs = abs(v(xdut.gate) - v(vin))
+let switch_gd = abs(v(xdut.gate) - v(vout))
+let switch_ds = abs(v(vin) - v(vout))
+let bottom_reset_gs = abs(v(xdut.reset))
+let bottom_reset_gd = abs(v(xdut.reset) - v(xdut.bottom))
+let bottom_reset_ds = abs(v(xdut.bottom))
+let top_charge_gs = abs(v(xdut.gate) - v(vdda))
+let top_charge_gd = abs(v(xdut.gate) - v(xdut.top))
+let top_charge_ds = abs(v(xdut.top) - v(vdda))
+let bottom_track_gs = abs(v(xdut.gate) - v(xdut.bottom))
+let bottom_track_gd = abs(v(xdut.gate) - v(vin))
+let bottom_track_ds = abs(v(vin) - v(xdut.bottom))
+let gate_charge_gs = abs(v(xdut.drive) - v(xdut.gate))
+let gate_charge_gd = abs(v(xdut.drive) - v(xdut.top))
+let gate_charge_ds = abs(v(xdut.top) - v(xdut.gate))
+let drive_off_gs = abs(v(xdut.gate) - v(xdut.drive_mid))
+let drive_off_gd = abs(v(xdut.gate) - v(xdut.top))
+let drive_off_ds = abs(v(xdut.top) - v(xdut.drive_mid))
+let drive_hold_gs = abs(v(smp) - v(xdut.drive))
+let drive_hold_gd = abs(v(smp) - v(xdut.drive_mid))
+let drive_hold_ds = abs(v(xdut.drive_mid) - v(xdut.drive))
+let drive_start_gs = abs(v(smp) - v(xdut.bottom))
+let drive_start_gd = abs(v(smp) - v(xdut.drive))
+let drive_start_ds = abs(v(xdut.drive) - v(xdut.bottom))
+let drive_follow_gs = abs(v(xdut.gate) - v(xdut.bottom))
+let drive_follow_gd = abs(v(xdut.gate) - v(xdut.drive))
+let drive_follow_ds = abs(v(xdut.drive) - v(xdut.bottom))
+let pull_cascode_gs = abs(v(vdda) - v(xdut.mid))
+let pull_cascode_gd = abs(v(vdda) - v(xdut.gate))
+let pull_cascode_ds = abs(v(xdut.gate) - v(xdut.mid))
+let pull_gs = abs(v(xdut.smp_n))
+let pull_gd = abs(v(xdut.smp_n) - v(xdut.mid))
+let pull_ds = abs(v(xdut.mid))
+let release_smp_gs = abs(v(smp) - v(vdda))
+let release_smp_gd = abs(v(smp) - v(xdut.reset))
+let release_smp_ds = abs(v(xdut.reset) - v(vdda))
+let release_mid_gs = abs(v(xdut.mid) - v(vdda))
+let release_mid_gd = abs(v(xdut.mid) - v(xdut.reset))
+let release_mid_ds = abs(v(xdut.reset) - v(vdda))
+let release_n1_gs = abs(v(xdut.mid))
+let release_n1_gd = abs(v(xdut.mid) - v(xdut.release))
+let release_n1_ds = abs(v(xdut.release))
+let release_n2_gs = abs(v(smp) - v(xdut.release))
+let release_n2_gd = abs(v(smp) - v(xdut.reset))
+let release_n2_ds = abs(v(xdut.reset) - v(xdut.release))
+let release_keep_gs = abs(v(xdut.smp_n))
+let release_keep_gd = abs(v(xdut.smp_n) - v(xdut.release))
+let release_keep_ds = abs(v(xdut.release))
+let invert_p_gs = abs(v(smp) - v(vdda))
+let invert_p_gd = abs(v(smp) - v(xdut.smp_n))
+let invert_p_ds = abs(v(xdut.smp_n) - v(vdda))
+let invert_n_gs = abs(v(smp))
+let invert_n_gd = abs(v(smp) - v(xdut.smp_n))
+let invert_n_ds = abs(v(xdut.smp_n))
+
+* largest device voltage
+* a failed meas leaves its 99 V sentinel, which fails the limit
+let worst = 0
+foreach pair bottom_switch_gs bottom_switch_gd bottom_switch_ds switch_gs switch_gd switch_ds bottom_reset_gs bottom_reset_gd bottom_reset_ds top_charge_gs top_charge_gd top_charge_ds bottom_track_gs bottom_track_gd bottom_track_ds gate_charge_gs gate_charge_gd gate_charge_ds drive_off_gs drive_off_gd drive_off_ds drive_hold_gs drive_hold_gd drive_hold_ds drive_start_gs drive_start_gd drive_start_ds drive_follow_gs drive_follow_gd drive_follow_ds pull_cascode_gs pull_cascode_gd pull_cascode_ds pull_gs pull_gd pull_ds release_smp_gs release_smp_gd release_smp_ds release_mid_gs release_mid_gd release_mid_ds release_n1_gs release_n1_gd release_n1_ds release_n2_gs release_n2_gd release_n2_ds release_keep_gs release_keep_gd release_keep_ds invert_p_gs invert_p_gd invert_p_ds invert_n_gs invert_n_gd invert_n_ds
+  let peak_$pair = 99
+  meas tran peak_$pair max $pair
+  let peak = peak_$pair
+  if peak > worst
+    let worst = peak
+  end
+end
+echo "max_device_v = $&worst"
+
+* tracking error at the end of the rising and the falling step
+let error = abs(v(vout) - v(vin))
+meas tran settle_rise find error at=5366.5n
+meas tran settle_fall find error at=10366.5n
+let track_error_mv = 1e3 * settle_rise
+if settle_fall > settle_rise
+  let track_error_mv = 1e3 * settle_fall
+end
+echo "track_error_mv = $&track_error_mv"
+
+* hold droop, vout low under a high vin, then vout high under a low vin
+let load_cap = @c.xload1.c1[capacitance] + @c.xload2.c1[capacitance] + @c.xload3.c1[capacitance] + @c.xload4.c1[capacitance] + @c.xwire_load.c1[capacitance]
+meas tran low_start find v(vout) at=1.5u
+meas tran low_end find v(vout) at=4.9u
+meas tran high_start find v(vout) at=6.5u
+meas tran high_end find v(vout) at=9.9u
+let leak_na = 1e9 * load_cap * abs(high_end - high_start) / 3.4u
+let leak_reverse_na = 1e9 * load_cap * abs(low_end - low_start) / 3.4u
+echo "leak_na = $&leak_na"
+echo "leak_reverse_na = $&leak_reverse_na"
+
+* supply energy of one track and hold cycle
+meas tran supply_charge integ i(vcell) from=5005n to=10005n
+let energy_pj = -1e12 * supply_charge * v(vdda)[0]
+echo "energy_pj = $&energy_pj"
+.endc
+
+.end

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it and reported only faults that they could show. A second review of the plan later
+added one case (S1). The table keeps each finding, the case that failed, the fix, and the test or
+run that covers it now. A run that belongs to a part not built yet is named as such, and the part
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Monotonic switching let the comparator common mode fall from 0.60 V to 0.20 V, where a
+       PMOS pair at slow lost most of its gm/ID; the last decisions were made at 2.5 times the
+       budgeted noise, and the offset moved with common mode.
+     - serious
+     - Split-capacitor switching holds the common mode at 0.60 V, and the input pair is NMOS.
+     - ``decision`` and ``noise`` benches at 0.60 V common mode, every corner. The recorded
+       ``make`` sweep of ``dc_transfer`` over mismatch seeds is not built yet.
+   * - R2
+     - The logic took each decision on the edge that also reset the comparator, with a margin of
+       two sub-nanosecond paths.
+     - serious
+     - An SR latch in the comparator holds the decision through reset. The clock gate is the
+       kit's cell, instantiated by name. cmp gets a minimum input delay of 0 in the flow.
+     - Whole-converter benches on transistors (``dc_transfer``, ``sine``, ``offset``,
+       ``power``). The flow's hold slack comes with the flow, not built yet.
+   * - R3
+     - Planted faults on long rows and a 0.2 ns step would have taken CI past 30 minutes and a
+       run past its time limit.
+     - serious
+     - Transients state a largest step of 1 ns. Faults will aim at short rows only.
+     - Every transient deck states ``1n``. CI's own time (see the README).
+   * - R4
+     - A drive of 0.8 V peak on each side is 3.2 Vpp differential, twice the full scale.
+     - serious
+     - 0.4 V peak on each side.
+     - ``sine`` (function_tt) drives 0.4 V at -1 dBFS on each side.
+   * - R5
+     - The model had no DAC gain term, so it would miss the transistors by about 5 LSB at the
+       ends.
+     - serious
+     - The model takes the DAC gain from a transistor run at its corner.
+     - Model and agreement, not built yet.
+   * - R6
+     - tst_en rising mid-frame gave the tester a frame without its start.
+     - minor
+     - tst_en is sampled at eoc.
+     - ``make test-rtl`` toggles tst_en mid-frame both ways. The logic bench of the lock is not
+       built yet.
+   * - R7
+     - A static droop bench saw no voltage across the off switch and no comparator.
+     - minor
+     - The droop bench samples +full scale, applies -full scale, sets the bottom plates to the
+       end state and clocks the comparator.
+     - ``droop`` at fast.
+   * - R8
+     - The top-plate parasitic scales every DAC step, so the full scale shrinks below 1.6 Vpp.
+     - minor
+     - Cp stays small, and the input-sampled units of S1 restore the range.
+     - ``dc_transfer`` prints its saturation margin at every corner.
+   * - R9
+     - MSB settling used nearly the whole correction range, leaving nothing for noise.
+     - minor
+     - MSB drivers settle to 0.7 LSB at slow.
+     - ``dc_transfer`` at slow. The model's settling and noise terms are not built yet.
+   * - R10
+     - A rule of every terminal pair below 1.32 V cannot hold for a bootstrapped switch, and the
+       gate pull-down truly saw 2.3 V.
+     - minor
+     - The rule is Vgs, Vgd and Vds of every device. A series NMOS with its gate at vdd sits in the
+       pull-down.
+     - ``bootstrap`` prints the largest device voltage over a tracking cycle, held by the
+       project's row at fast.
+   * - R11
+     - The CDAC power budget was ten times the charge drawn, so it would hide a large fault.
+     - minor
+     - 0.3 uW for the DAC and drivers.
+     - ``power`` prints the reference energy a conversion on its own line.
+   * - R12
+     - The plan said an unsettled step can only read 0 where 1 was right; either error occurs.
+     - minor
+     - Wording. The -1 LSB offset recentres the window, so B is never high.
+     - ``make test-rtl`` injects settling errors of both signs; ``dc_transfer`` prints raw and
+       corrected errors side by side.
+   * - R13
+     - An analog configuration that includes the locked models file stops with "kind is already
+       set".
+     - minor
+     - The comparator's analog configuration keeps its own limits.
+     - Comparator layout, not built yet.
+   * - S1
+     - Every DAC step is scaled by Ctot/(Ctot + Cp), so at fast +0.77 V and +0.80 V both read
+       1023, and about 22 LSB are lost at each end. Inputs that stop at 0.75 V hide it.
+     - serious
+     - While tracking, the b6a units (128 fF a side) have their bottom plates on the input through
+       a small second switch driven by the same boosted gate. Their tristate drivers return them to
+       vref when the sample is held, which takes back the input charge of up to 128 fF of Cp and
+       puts the full scale about 4 % above 1.6 Vpp with the estimated 58 fF (``dc_transfer``,
+       schematic). The DC inputs now span -0.8 V to +0.8 V.
+     - ``dc_transfer`` at every corner, with the project's row on its saturation margin.
