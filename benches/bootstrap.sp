@@ -33,6 +33,10 @@ xbottom_load vbottom 0 cap_cmim w=9.19u l=9.19u
 * vout has no dc path in hold, and without a start value the operating point fails at slow
 .ic v(vout)=0.2
 
+* the edges' overshoot is under-resolved at the configuration's reltol (1.347 V at 1e-3,
+* 1.381 V at 1e-5), and this bench is short
+.option reltol=1e-5
+
 .control
 set num_threads=1
 tran 0.1n 10.4u 0 1n

@@ -73,9 +73,12 @@ No operating point at slow in the block bench
    Fix: the bootstrap bench sets ``.ic`` on the boosted nodes.
 
 Overshoot of the rail-driven nodes at fast
-   Symptom: ``max_device_v`` is 1.347 V at fast against the project's 1.32 V row. Cause: edges of
-   the nodes that swing rail to rail overshoot the supply by up to 27 mV (smp from the kit buffer
-   alone gives 1.332 V). Not fixed yet: the row stands in the pending list.
+   Symptom: ``max_device_v`` is 1.347 V at fast against the project's 1.32 V row. Cause: smp
+   from the kit buffer rises in about 0.15 ns and couples through the gate-drain capacitance of
+   drive_hold and drive_start onto drive, which sits at the 1.32 V supply in hold. drive reaches
+   1.381 V as tracking starts, then falls to -0.02 V. The bench now runs at ``reltol=1e-5``,
+   since at 1e-3 the peak was under-resolved (1.347 V). Not fixed: a node that sits at the
+   supply overshoots it at any edge that couples onto it, so the row stands in the pending list.
 
 Logic and co-simulation
 -----------------------

@@ -57,7 +57,8 @@ takes that loss back, so the full scale is about 4 % above 1.6 Vpp at every corn
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and from one run of
-`signoff run signoff/nicmonsar.toml` on 2026-12-23. The benches are in `benches/`.
+`signoff run signoff/nicmonsar.toml` on 2026-12-23, with the bootstrap bench at its present
+`reltol=1e-5`. The benches are in `benches/`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -70,7 +71,7 @@ Every figure below comes from the schematic (no block is drawn yet) and from one
 | droop over one conversion | ≤ 1 LSB | | | 0.012 |
 | decision_time at 1 mV | ≤ 25 ns | | 1.85 | |
 | comparator_noise, .noise estimate (stretch) | ≤ 0.5 mV rms | 0.26 | 0.21 | 0.30 |
-| bootstrap_voltage, largest device voltage (own row) | ≤ 1.32 V | | | 1.347, unmet |
+| bootstrap_voltage, largest device voltage (own row) | ≤ 1.32 V | | | 1.381, unmet |
 
 ngspice devices are silent in transient, so the noise figure is an estimate from `.noise` over
 the comparator's integration phase. The decision time and noise rows are meant for the extracted
