@@ -32,9 +32,9 @@ xcomparator topp topn cmpclk outp outn vdda vss comparator
 
 * estimated wiring
 * top plate across a 60 um array and on to the switch and comparator
-xwiretopp topp vss cparasitic c=25f
-xwiretopn topn vss cparasitic c=25f
+xwiretopp topp vss cparasitic c=25f $ top plate across a 60 um array to the switch and comparator
+xwiretopn topn vss cparasitic c=25f $ top plate across a 60 um array to the switch and comparator
 * b6a runs from the array edge to its switch
-xwireinp b6ap vss cparasitic c=4f
-xwireinn b6an vss cparasitic c=4f
+xwireinp b6ap vss cparasitic c=4f $ array edge to the switch
+xwireinn b6an vss cparasitic c=4f $ array edge to the switch
 .ends adc_core

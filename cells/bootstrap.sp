@@ -39,8 +39,8 @@ xinvert_p smp_n smp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xinvert_n smp_n smp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ balanced with xinvert_p
 
 * wire loads
-xwire_gate gate vss cparasitic c=1f
-xwire_top top vss cparasitic c=1f
-xwire_bottom bottom vss cparasitic c=1f
+xwire_gate gate vss cparasitic c=1f $ short local net
+xwire_top top vss cparasitic c=1f $ short local net
+xwire_bottom bottom vss cparasitic c=1f $ short local net
 
 .ends bootstrap

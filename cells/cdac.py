@@ -4,7 +4,7 @@
 import pathlib
 
 # 1.5 fF/um2 of area and 40 aF/um of edge give 4.00 fF at 1.58 um square
-UNIT = "w=1.58u l=1.58u"
+UNIT = "w=1.58u l=1.58u $ 4 fF unit"
 
 GROUPS = [(f"b{k}{half}", 2 ** (k - 1)) for k in range(8, 0, -1) for half in "ab"] + [("b0", 1), ("bd", 1)]
 

@@ -1,29 +1,32 @@
 Design notes
 ============
 
-Each failure met while the first circuit was built, with its cause and the fix. The runs named
-here are schematic runs.
+Each failure met while the first circuit was built, with its cause and the fix. Every figure
+comes from a schematic run of the bench that the note names, at tt unless a corner is named. A
+symptom's figures are those of the cut that failed, and a fix's figures those of the present
+cells.
 
 Comparator
 ----------
 
 Latch current during integration
-   Symptom: 160 fJ a decision at tt. Cause: the first latch had a clocked PMOS tail and NMOS
-   reset devices driven by the integration nodes, so it drew current for the whole integration.
+   Symptom: 160 fJ a decision in ``decision`` at tt. Cause: the first latch had a clocked PMOS
+   tail and NMOS reset devices driven by the integration nodes, so it drew current for the whole
+   integration.
    Fix: the latch is fed through PMOS devices whose gates are the integration nodes, so it draws
    nothing until its own side has fallen by a PMOS threshold.
 
 Kick from the tail
-   Symptom: 8 mV of kick on a 2 pF top plate. Cause: a strong tail (2u/0.13u) fell from 0.65 V
-   to 0 V in triode and coupled through the pair's gate capacitance. Fix: a weak tail (0.5u/1u),
-   which gives 4.4 mV of common-mode kick at tt.
+   Symptom: 8 mV of kick on the 2 pF input loads of ``decision``. Cause: a strong tail
+   (2u/0.13u) fell from 0.65 V to 0 V in triode and coupled through the pair's gate capacitance. Fix: a weak tail (0.5u/1u),
+   which gives 4.4 mV of common-mode kick in ``decision`` at tt (137.7 fJ a decision).
 
 Metastable SR latch at the operating point
    Symptom: both outputs at 0.61 V and 26 uA at time zero in the decision bench. Fix: the bench
    sets ``.nodeset`` on ``outp`` and ``outn``.
 
 Coarse time steps flipped a 1 mV decision
-   Symptom: a wrong decision at fast. Cause: with ``reltol=1e-3`` and a 1 ns largest step the
+   Symptom: a wrong decision in ``decision`` at fast. Cause: with ``reltol=1e-3`` and a 1 ns largest step the
    simulator took 0.2 ns steps through the regeneration. Fix: the decision bench states a 50 ps
    largest step (0.1 ns still passed). The whole-converter benches keep 1 ns, so their last
    decisions at under 1 mV of overdrive are only as good as that step.
@@ -112,16 +115,18 @@ No operating point
 
 One code of range left at typical
    Symptom: ``dc_transfer`` at tt read 1 and 1022 at -0.8 V and +0.8 V, with the b5a units
-   (64 fF a side) sampling the input. Cause: the top-plate parasitic is about 58 fF a side
-   (25 fF of estimated wiring, 12 fF of comparator input, the switch), which leaves only 0.3 % of
-   gain in hand, and less at fast where the array is 0.9 times smaller. Fix: the b6a units
+   (64 fF a side) sampling the input. Cause: the top-plate parasitic is estimated at about 58 fF
+   a side (25 fF of wiring, 12 fF of comparator input, the switch), which left only 0.3 % of gain
+   in hand at tt, and less at fast, where the bcs capacitor corner makes the array smaller. Fix: the b6a units
    (128 fF a side) sample the input, which puts the full scale about 4 % above 1.6 Vpp, with 19
-   codes left at each end at every corner.
+   codes left at each end at every corner (``dc_transfer`` at tt, slow and fast in
+   ``signoff run``).
 
 Slow transients
-   Symptom: about 80 s of CPU a conversion at ``reltol=1e-4``. Cause: the matrix load of some 250
+   Symptom: about 80 s of CPU a conversion in ``dc_transfer`` at tt at ``reltol=1e-4``. Cause: the matrix load of some 250
    PSP devices at every iteration, with about 6,000 time points a conversion at a 1 ns largest
    step. Fix: ``reltol=1e-3``, and the two sides' b6a plates share the top-plate switches'
    boosted gates instead of two more bootstraps. ``dc_transfer`` now takes about 27 s a conversion
-   at tt (``signoff run``, 8 cores shared). The kit inverters on the 36 DAC lines cost
-   a third of the time, but they stand for the logic's output stage and stay.
+   at tt (``signoff run``, 8 cores shared). In an earlier run of ``dc_transfer`` at tt the kit
+   inverters on the 36 DAC lines took about a third of the time, but they stand for the logic's
+   output stage and stay.

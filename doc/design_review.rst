@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
-cases through it and reported only faults that they could show. A second review of the plan later
-added one case (S1). The table keeps each finding, the case that failed, the fix, and the test or
-run that covers it now. A run that belongs to a part not built yet is named as such, and the part
-stands in ``signoff/pending``.
+The plan was reviewed before design work. Each finding is a concrete case worked through the plan
+by hand, with short models and with single-device runs, before the circuits existed. A second
+review, by reading the plan and the specification, later added one case (S1). The table keeps
+each finding, the case that failed, the fix, and the test or run that covers it now. A run that
+belongs to a part not built yet is named as such, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,9 @@ stands in ``signoff/pending``.
        budgeted noise, and the offset moved with common mode.
      - serious
      - Split-capacitor switching holds the common mode at 0.60 V, and the input pair is NMOS.
-     - ``decision`` and ``noise`` benches at 0.60 V common mode, every corner. The recorded
-       ``make`` sweep of ``dc_transfer`` over mismatch seeds is not built yet.
+     - ``decision`` at slow (1.85 ns) and ``noise`` at every corner (0.21 to 0.30 mV rms), both
+       at 0.60 V common mode (``signoff run``, schematic). The recorded ``make`` sweep of
+       ``dc_transfer`` over mismatch seeds is not built yet.
    * - R2
      - The logic took each decision on the edge that also reset the comparator, with a margin of
        two sub-nanosecond paths.
@@ -42,7 +43,8 @@ stands in ``signoff/pending``.
      - A drive of 0.8 V peak on each side is 3.2 Vpp differential, twice the full scale.
      - serious
      - 0.4 V peak on each side.
-     - ``sine`` (function_tt) drives 0.4 V at -1 dBFS on each side.
+     - ``sine`` (function_tt) drives 0.356 V peak on each side, -1 dBFS of 0.4 V, and its codes
+       fit a sine to 0.53 LSB at tt (``signoff run``, schematic).
    * - R5
      - The model had no DAC gain term, so it would miss the transistors by about 5 LSB at the
        ends.
@@ -70,20 +72,24 @@ stands in ``signoff/pending``.
      - MSB settling used nearly the whole correction range, leaving nothing for noise.
      - minor
      - MSB drivers settle to 0.7 LSB at slow.
-     - ``dc_transfer`` at slow. The model's settling and noise terms are not built yet.
+     - ``dc_transfer`` at slow converts to 1.0 LSB of the endpoint line (``signoff run``,
+       schematic). No bench measures the settling of a step on its own yet, and the model's
+       settling and noise terms are not built yet.
    * - R10
      - A rule of every terminal pair below 1.32 V cannot hold for a bootstrapped switch, and the
        gate pull-down truly saw 2.3 V.
      - minor
      - The rule is Vgs, Vgd and Vds of every device. A series NMOS with its gate at vdd sits in the
        pull-down.
-     - ``bootstrap`` prints the largest device voltage over a tracking cycle, held by the
-       project's row at fast.
+     - ``bootstrap`` prints the largest device voltage over track and hold cycles, held by the
+       project's row at fast. The row is unmet at 1.381 V (``signoff run``, schematic), from edge
+       overshoot of nodes that sit at the supply, and stands in ``signoff/pending``.
    * - R11
      - The CDAC power budget was ten times the charge drawn, so it would hide a large fault.
      - minor
      - 0.3 uW for the DAC and drivers.
-     - ``power`` prints the reference energy a conversion on its own line.
+     - ``power`` prints the reference energy a conversion on its own line, 1.10 pJ at tt
+       (0.22 uW; ``signoff run``, schematic).
    * - R12
      - The plan said an unsettled step can only read 0 where 1 was right; either error occurs.
      - minor

@@ -38,7 +38,8 @@ conversion.
 The split-capacitor switching keeps the comparator's common mode at the input's 0.6 V through the
 conversion. The top-plate parasitic scales every DAC step by Ctot/(Ctot + Cp). The b6a units
 (128 fF a side) sample the input on their bottom plates and return to vref for the hold, which
-takes that loss back, so the full scale is about 4 % above 1.6 Vpp at every corner.
+takes that loss back, so the full scale is about 4 % above 1.6 Vpp at every corner (`dc_transfer`
+in the sign-off run below, schematic).
 
 ## Ports
 
@@ -91,8 +92,9 @@ Verilog, GNU make, a C++ compiler and Python 3.11 with the packages of `requirem
 | `make sine` | converts a -1 dBFS sine at typical with the logic in the loop and prints its 32 codes and their fit error |
 | `make test` | builds the co-simulation library and the CDAC netlist from source, runs the Python, Icarus and co-simulation tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs what the project uses and runs `make test`. The sign-off run took 16 minutes
-on 8 cores (58 CPU minutes), most of it in the 32 conversions of `sine`.
+`.ci/run` installs what the project uses and runs `make test`. On 2026-12-23 the sign-off run
+took 16 minutes on 8 cores (58 CPU minutes), most of it in the 32 conversions of `sine`, and the
+whole of `.ci/run` on a clean clone took 15 minutes.
 
 ## Files
 
