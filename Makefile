@@ -10,17 +10,30 @@ CLOCK_GATE_MODEL := $(ROOT)/rtl/sim/sg13g2_lgcp_1.v
 COSIM_SOURCES := $(ROOT)/rtl/sar_cosim.v $(DESIGN) $(CLOCK_GATE_MODEL)
 COSIM_LIBRARY := $(COSIM_DIR)/sar_cosim.so
 
-.PHONY: all cosim cdac test test-python test-rtl test-cosim signoff sine clean
+.PHONY: all cosim cdac layout layout-rules test test-python test-rtl test-cosim signoff sine crossings mismatch clean
 
-all: cosim cdac
+all: cosim cdac layout
 
 # what CI runs: the build, the own tests, then the whole sign-off of every configuration
-test: all test-python test-rtl test-cosim signoff
+test: all test-python test-rtl test-cosim layout-rules signoff
 
 cdac: $(ROOT)/cells/cdac.sp
 
 $(ROOT)/cells/cdac.sp: $(ROOT)/cells/cdac.py
 	python3 $<
+
+# the comparator's GDS and picture; klayout finds the kit's pcells through KLAYOUT_PATH
+LAYOUT_GDS := $(BUILD)/gds/comparator.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): $(ROOT)/layout/comparator.py
+	cd $(ROOT) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py
+	@test -f $@ || (echo "klayout made no $@"; false)
+
+# LU.b and the wide-line spacing rules, measured by the project's own script
+layout-rules: $(LAYOUT_GDS)
+	python3 $(ROOT)/layout/rules.py $(LAYOUT_GDS) comparator
 
 test-python:
 	cd $(ROOT) && python3 -m pytest -q tests
@@ -61,5 +74,18 @@ test-cosim: $(COSIM_LIBRARY)
 	grep -E "^[a-z_0-9]+ +=" $(COSIM_DIR)/cosim_order.log
 	grep -Eq "^order_ok += 1" $(COSIM_DIR)/cosim_order.log
 
+# outside CI: each block's shortest bench and dc_transfer at the crossings of the ranges
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	cd $(ROOT) && signoff sim -j 6 --out $(BUILD)/crossings/run characterisation/crossings.toml \
+	  settling decision noise droop bootstrap dc_transfer 2>&1 | tee $(BUILD)/crossings/sim.log
+	cat $(BUILD)/crossings/run/spec/table.md
+
+# outside CI: offset over 100 seeds and dc_transfer over 10, at tt
+mismatch: all
+	cd $(ROOT) && signoff sim -j 6 --samples 100 --corner tt --out $(BUILD)/mismatch/offset signoff/nicmonsar.toml offset
+	cd $(ROOT) && signoff sim -j 6 --samples 10 --corner tt --out $(BUILD)/mismatch/dc_transfer signoff/nicmonsar.toml dc_transfer
+	cd $(ROOT) && python3 -m characterisation.mismatch $(BUILD)/mismatch/offset 100 $(BUILD)/mismatch/dc_transfer 10
+
 clean:
-	rm -rf $(COSIM_DIR) $(RTL_DIR)
+	rm -rf $(COSIM_DIR) $(RTL_DIR) $(BUILD)/gds

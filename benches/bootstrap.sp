@@ -2,6 +2,7 @@ bootstrapped sampling switch, full-scale steps and hold leakage
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/bootstrap.sp
 
@@ -33,8 +34,8 @@ xbottom_load vbottom 0 cap_cmim w=9.19u l=9.19u
 * vout has no dc path in hold, and without a start value the operating point fails at slow
 .ic v(vout)=0.2
 
-* the edges' overshoot is under-resolved at the configuration's reltol (1.347 V at 1e-3,
-* 1.381 V at 1e-5), and this bench is short
+* edge overshoots need a tighter reltol than the configuration's (fast reads 1.334 V at 1e-3
+* and 1.337 V at 1e-5), and this bench is short
 .option reltol=1e-5
 
 .control
@@ -42,32 +43,41 @@ set num_threads=1
 tran 0.1n 10.4u 0 1n
 
 * terminal pairs of every device
-let bottom_switch_gs = abs(v(xdut.gate) - v(vin))
-let bottom_switch_gd = abs(v(xdut.gate) - v(vbottom))
-let bottom_switch_ds = abs(v(vin) - v(vbottom))
-let switch_gs = abs(v(xdut.gate) - v(vin))
-let switch_gd = abs(v(xdut.gate) - v(vout))
+let switch_gs = abs(v(xdut.gate) - v(vout))
+let switch_gd = abs(v(xdut.gate) - v(vin))
 let switch_ds = abs(v(vin) - v(vout))
+let bottom_switch_gs = abs(v(xdut.gate) - v(vbottom))
+let bottom_switch_gd = abs(v(xdut.gate) - v(vin))
+let bottom_switch_ds = abs(v(vin) - v(vbottom))
 let bottom_reset_gs = abs(v(xdut.reset))
 let bottom_reset_gd = abs(v(xdut.reset) - v(xdut.bottom))
 let bottom_reset_ds = abs(v(xdut.bottom))
+let bottom_track_gs = abs(v(xdut.connect) - v(xdut.bottom))
+let bottom_track_gd = abs(v(xdut.connect) - v(vin))
+let bottom_track_ds = abs(v(vin) - v(xdut.bottom))
+let bottom_track_p_gs = abs(v(xdut.reset) - v(xdut.bottom))
+let bottom_track_p_gd = abs(v(xdut.reset) - v(vin))
+let bottom_track_p_ds = abs(v(vin) - v(xdut.bottom))
+let connect_p_gs = abs(v(xdut.reset) - v(vdda))
+let connect_p_gd = abs(v(xdut.reset) - v(xdut.connect))
+let connect_p_ds = abs(v(xdut.connect) - v(vdda))
+let connect_n_gs = abs(v(xdut.reset))
+let connect_n_gd = abs(v(xdut.reset) - v(xdut.connect))
+let connect_n_ds = abs(v(xdut.connect))
 let top_charge_gs = abs(v(xdut.gate) - v(vdda))
 let top_charge_gd = abs(v(xdut.gate) - v(xdut.top))
 let top_charge_ds = abs(v(xdut.top) - v(vdda))
-let bottom_track_gs = abs(v(xdut.gate) - v(xdut.bottom))
-let bottom_track_gd = abs(v(xdut.gate) - v(vin))
-let bottom_track_ds = abs(v(vin) - v(xdut.bottom))
 let gate_charge_gs = abs(v(xdut.drive) - v(xdut.gate))
 let gate_charge_gd = abs(v(xdut.drive) - v(xdut.top))
 let gate_charge_ds = abs(v(xdut.top) - v(xdut.gate))
 let drive_off_gs = abs(v(xdut.gate) - v(xdut.drive_mid))
 let drive_off_gd = abs(v(xdut.gate) - v(xdut.top))
 let drive_off_ds = abs(v(xdut.top) - v(xdut.drive_mid))
-let drive_hold_gs = abs(v(smp) - v(xdut.drive))
-let drive_hold_gd = abs(v(smp) - v(xdut.drive_mid))
+let drive_hold_gs = abs(v(xdut.smp_in) - v(xdut.drive))
+let drive_hold_gd = abs(v(xdut.smp_in) - v(xdut.drive_mid))
 let drive_hold_ds = abs(v(xdut.drive_mid) - v(xdut.drive))
-let drive_start_gs = abs(v(smp) - v(xdut.bottom))
-let drive_start_gd = abs(v(smp) - v(xdut.drive))
+let drive_start_gs = abs(v(xdut.smp_in) - v(xdut.bottom))
+let drive_start_gd = abs(v(xdut.smp_in) - v(xdut.drive))
 let drive_start_ds = abs(v(xdut.drive) - v(xdut.bottom))
 let drive_follow_gs = abs(v(xdut.gate) - v(xdut.bottom))
 let drive_follow_gd = abs(v(xdut.gate) - v(xdut.drive))
@@ -75,35 +85,44 @@ let drive_follow_ds = abs(v(xdut.drive) - v(xdut.bottom))
 let pull_cascode_gs = abs(v(vdda) - v(xdut.mid))
 let pull_cascode_gd = abs(v(vdda) - v(xdut.gate))
 let pull_cascode_ds = abs(v(xdut.gate) - v(xdut.mid))
-let pull_gs = abs(v(xdut.smp_n))
-let pull_gd = abs(v(xdut.smp_n) - v(xdut.mid))
-let pull_ds = abs(v(xdut.mid))
-let release_smp_gs = abs(v(smp) - v(vdda))
-let release_smp_gd = abs(v(smp) - v(xdut.reset))
+let pull_gs = abs(v(xdut.discharge) - v(xdut.bottom))
+let pull_gd = abs(v(xdut.discharge) - v(xdut.mid))
+let pull_ds = abs(v(xdut.mid) - v(xdut.bottom))
+let discharge_p1_gs = abs(v(xdut.smp_in) - v(vdda))
+let discharge_p1_gd = abs(v(xdut.smp_in) - v(xdut.discharge_mid))
+let discharge_p1_ds = abs(v(xdut.discharge_mid) - v(vdda))
+let discharge_p2_gs = abs(v(xdut.connect) - v(xdut.discharge_mid))
+let discharge_p2_gd = abs(v(xdut.connect) - v(xdut.discharge))
+let discharge_p2_ds = abs(v(xdut.discharge) - v(xdut.discharge_mid))
+let discharge_n1_gs = abs(v(xdut.smp_in))
+let discharge_n1_gd = abs(v(xdut.smp_in) - v(xdut.discharge))
+let discharge_n1_ds = abs(v(xdut.discharge))
+let discharge_n2_gs = abs(v(xdut.connect))
+let discharge_n2_gd = abs(v(xdut.connect) - v(xdut.discharge))
+let discharge_n2_ds = abs(v(xdut.discharge))
+let sense_gs = abs(v(vdda) - v(xdut.sense))
+let sense_gd = abs(v(vdda) - v(xdut.gate))
+let sense_ds = abs(v(xdut.gate) - v(xdut.sense))
+let release_smp_gs = abs(v(xdut.smp_in) - v(vdda))
+let release_smp_gd = abs(v(xdut.smp_in) - v(xdut.reset))
 let release_smp_ds = abs(v(xdut.reset) - v(vdda))
-let release_mid_gs = abs(v(xdut.mid) - v(vdda))
-let release_mid_gd = abs(v(xdut.mid) - v(xdut.reset))
-let release_mid_ds = abs(v(xdut.reset) - v(vdda))
-let release_n1_gs = abs(v(xdut.mid))
-let release_n1_gd = abs(v(xdut.mid) - v(xdut.release))
+let release_sense_gs = abs(v(xdut.sense) - v(vdda))
+let release_sense_gd = abs(v(xdut.sense) - v(xdut.reset))
+let release_sense_ds = abs(v(xdut.reset) - v(vdda))
+let release_n1_gs = abs(v(xdut.sense))
+let release_n1_gd = abs(v(xdut.sense) - v(xdut.release))
 let release_n1_ds = abs(v(xdut.release))
-let release_n2_gs = abs(v(smp) - v(xdut.release))
-let release_n2_gd = abs(v(smp) - v(xdut.reset))
+let release_n2_gs = abs(v(xdut.smp_in) - v(xdut.release))
+let release_n2_gd = abs(v(xdut.smp_in) - v(xdut.reset))
 let release_n2_ds = abs(v(xdut.reset) - v(xdut.release))
-let release_keep_gs = abs(v(xdut.smp_n))
-let release_keep_gd = abs(v(xdut.smp_n) - v(xdut.release))
+let release_keep_gs = abs(v(xdut.discharge))
+let release_keep_gd = abs(v(xdut.discharge) - v(xdut.release))
 let release_keep_ds = abs(v(xdut.release))
-let invert_p_gs = abs(v(smp) - v(vdda))
-let invert_p_gd = abs(v(smp) - v(xdut.smp_n))
-let invert_p_ds = abs(v(xdut.smp_n) - v(vdda))
-let invert_n_gs = abs(v(smp))
-let invert_n_gd = abs(v(smp) - v(xdut.smp_n))
-let invert_n_ds = abs(v(xdut.smp_n))
 
 * largest device voltage
 * a failed meas leaves its 99 V sentinel, which fails the limit
 let worst = 0
-foreach pair bottom_switch_gs bottom_switch_gd bottom_switch_ds switch_gs switch_gd switch_ds bottom_reset_gs bottom_reset_gd bottom_reset_ds top_charge_gs top_charge_gd top_charge_ds bottom_track_gs bottom_track_gd bottom_track_ds gate_charge_gs gate_charge_gd gate_charge_ds drive_off_gs drive_off_gd drive_off_ds drive_hold_gs drive_hold_gd drive_hold_ds drive_start_gs drive_start_gd drive_start_ds drive_follow_gs drive_follow_gd drive_follow_ds pull_cascode_gs pull_cascode_gd pull_cascode_ds pull_gs pull_gd pull_ds release_smp_gs release_smp_gd release_smp_ds release_mid_gs release_mid_gd release_mid_ds release_n1_gs release_n1_gd release_n1_ds release_n2_gs release_n2_gd release_n2_ds release_keep_gs release_keep_gd release_keep_ds invert_p_gs invert_p_gd invert_p_ds invert_n_gs invert_n_gd invert_n_ds
+foreach pair switch_gs switch_gd switch_ds bottom_switch_gs bottom_switch_gd bottom_switch_ds bottom_reset_gs bottom_reset_gd bottom_reset_ds bottom_track_gs bottom_track_gd bottom_track_ds bottom_track_p_gs bottom_track_p_gd bottom_track_p_ds connect_p_gs connect_p_gd connect_p_ds connect_n_gs connect_n_gd connect_n_ds top_charge_gs top_charge_gd top_charge_ds gate_charge_gs gate_charge_gd gate_charge_ds drive_off_gs drive_off_gd drive_off_ds drive_hold_gs drive_hold_gd drive_hold_ds drive_start_gs drive_start_gd drive_start_ds drive_follow_gs drive_follow_gd drive_follow_ds pull_cascode_gs pull_cascode_gd pull_cascode_ds pull_gs pull_gd pull_ds discharge_p1_gs discharge_p1_gd discharge_p1_ds discharge_p2_gs discharge_p2_gd discharge_p2_ds discharge_n1_gs discharge_n1_gd discharge_n1_ds discharge_n2_gs discharge_n2_gd discharge_n2_ds sense_gs sense_gd sense_ds release_smp_gs release_smp_gd release_smp_ds release_sense_gs release_sense_gd release_sense_ds release_n1_gs release_n1_gd release_n1_ds release_n2_gs release_n2_gd release_n2_ds release_keep_gs release_keep_gd release_keep_ds
   let peak_$pair = 99
   meas tran peak_$pair max $pair
   let peak = peak_$pair
@@ -133,6 +152,14 @@ let leak_na = 1e9 * load_cap * abs(high_end - high_start) / 3.4u
 let leak_reverse_na = 1e9 * load_cap * abs(low_end - low_start) / 3.4u
 echo "leak_na = $&leak_na"
 echo "leak_reverse_na = $&leak_reverse_na"
+
+* signal-dependent part of the hold step, from the 1.0 V and the 0.2 V hold edges
+meas tran high_before find v(vin) at=5366.5n
+meas tran high_after find v(vout) at=5.5u
+meas tran low_before find v(vin) at=10366.5n
+meas tran low_after find v(vout) at=10.395u
+let pedestal_spread_mv = 1e3 * abs(high_after - high_before - low_after + low_before)
+echo "pedestal_spread_mv = $&pedestal_spread_mv"
 
 * supply energy of one track and hold cycle
 meas tran supply_charge integ i(vcell) from=5005n to=10005n

@@ -3,11 +3,27 @@
 * sampling switch
 xswitch vin gate vout vss sg13_lv_nmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ron spread times 2 pF stays below the distortion limit, l above minimum for hold leakage
 xbottom_switch vin gate vbottom vss sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of the switch for the 128 fF of input-sampled bottom plates
-xboost top bottom cap_cmim w=10u l=10u $ 151 fF holds the gate about 0.8 vdd above vin against the gate and top parasitics
+xboost top bottom cap_cmim w=10u l=10u $ 151 fF holds the gate about 0.75 vdd above vin against the gate and top parasitics
+xfollow gate bottom cap_cmim w=3.6u l=3.6u $ 20 fF drags the gate down with the plate at hold start, faster than gate_charge alone
+
+* smp input
+* smp is slowed to about 1 ns inside the switch. The kit buffer's 0.06 ns edge overshoots the
+* rails and couples onto every node that a device holds at a rail.
+xinput smp smp_in vss rhigh w=0.5u l=10u $ about 30 kohm, sets the edge with input_cap and the gates behind it
+xinput_cap smp_in vss cap_cmim w=2.6u l=2.6u $ 10 fF, a larger one makes the hold pedestal depend more on vin
 
 * bottom plate
-xbottom_reset bottom reset vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ pulls the boosted gate below vdd before the cascode has to take it
-xbottom_track vin gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes over the plate at release before it dips below vss
+xbottom_reset bottom reset vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ holds the plate at vss against the gate charge current at track start
+
+* plate to input, opened by logic before the reset so that the reset never pulls on vin
+* 1u each, the plate settles within 2 mV of vin 40 ns into tracking at slow
+xbottom_track vin connect bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbottom_track_p vin reset bottom vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* connect = not reset
+* 1u each, holds connect against the kick from the discharge gate
+xconnect_p connect reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xconnect_n connect reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * top plate and gate
 * top_charge must lose to the gate pull-down at every gate level. A stronger one latches the hold
@@ -17,26 +33,36 @@ xgate_charge top drive gate top sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 
 * gate charge control
 * drive_hold opens as smp rises, so drive_off cannot short the boost capacitor while drive falls
-xdrive_off top gate drive_mid top sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, drive is a few fF
-xdrive_hold drive_mid smp drive top sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, drive is a few fF
-xdrive_start drive smp bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, drive is a few fF
-xdrive_follow drive gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, drive is a few fF
+* small, drive is a few fF
+xdrive_off top gate drive_mid top sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdrive_hold drive_mid smp_in drive top sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdrive_start drive smp_in bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdrive_follow drive gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gate pull-down
-xpull_cascode gate vdd mid vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide so that mid falls no faster than the gate
-xpull mid smp_n vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ slower than the bottom reset, still beats top_charge
+* The pull-down ends on the plate, not on vss. It cannot conduct until the plate has been reset,
+* and neither device ever holds more than the gate's height above the plate.
+xpull_cascode gate vdd mid vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide, so pull alone sets the discharge rate
+xpull mid discharge bottom vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ still beats top_charge in hold
 
-* bottom release, reset = nand(smp, mid)
-* the bottom plate stays at vss after smp rises until mid shows a charged gate
-xrelease_smp reset smp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sets the speed of the bottom reset at hold start
-xrelease_mid reset mid vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds reset up against smp feedthrough
-xrelease_n1 release mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the pmos width so that mid at slow still switches it
-xrelease_n2 reset smp release vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches release_n1
-xrelease_keep release smp_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ without it the stack node floats 0.17 V below vss in hold
+* pull-down start, discharge = nor(smp_in, connect)
+* the gate is discharged into the plate only after the plate is off the input
+* 0.5u each, discharge drives only pull and release_keep
+xdischarge_p1 discharge_mid smp_in vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdischarge_p2 discharge connect discharge_mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdischarge_n1 discharge smp_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdischarge_n2 discharge connect vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* smp inverter
-xinvert_p smp_n smp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the pull-down gate at hold start
-xinvert_n smp_n smp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ balanced with xinvert_p
+* charged-gate sense
+xsense gate vdd sense vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ settles early in tracking, so release_sense is off at slow
+
+* bottom release, reset = nand(smp_in, sense)
+* the bottom plate stays at vss after smp rises until sense shows a charged gate
+xrelease_smp reset smp_in vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sets the speed of the bottom reset at hold start
+xrelease_sense reset sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds reset up against smp feedthrough
+xrelease_n1 release sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the pmos width so that sense at slow still switches it
+xrelease_n2 reset smp_in release vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches release_n1
+xrelease_keep release discharge vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ without it the stack node floats 0.17 V below vss in hold
 
 * wire loads
 xwire_gate gate vss cparasitic c=1f $ short local net

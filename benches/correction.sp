@@ -1,0 +1,66 @@
+* nicmonsar correction: dc inputs a quarter LSB apart across the transitions after the b8 and b7 steps
+
+.include harness.sp
+
+* code = zero + slope * input, the endpoint line of dc_transfer at slow
+.param zero = ZERO
+.param slope = SLOPE
+* the corrections fall in the LSB above codes 256 and 640, where an up step that is left short
+* makes D8 or D7 read 0 and E1 and E0 add two
+.func target(n) {(n < 9) ? 257 + (n - 4) / 4 : 641 + (n - 13) / 4}
+.func level(n) {(target(n) - zero) / slope}
+.func change(n) {tstart + (n - 0.25) * tconv}
+.param tend = {tstart + 18 * tconv + 13 * tclk}
+vinp inp_source 0 pwl(0 {0.6 + level(0) / 2}
++ {change(1)} {0.6 + level(0) / 2} {change(1) + 10n} {0.6 + level(1) / 2}
++ {change(2)} {0.6 + level(1) / 2} {change(2) + 10n} {0.6 + level(2) / 2}
++ {change(3)} {0.6 + level(2) / 2} {change(3) + 10n} {0.6 + level(3) / 2}
++ {change(4)} {0.6 + level(3) / 2} {change(4) + 10n} {0.6 + level(4) / 2}
++ {change(5)} {0.6 + level(4) / 2} {change(5) + 10n} {0.6 + level(5) / 2}
++ {change(6)} {0.6 + level(5) / 2} {change(6) + 10n} {0.6 + level(6) / 2}
++ {change(7)} {0.6 + level(6) / 2} {change(7) + 10n} {0.6 + level(7) / 2}
++ {change(8)} {0.6 + level(7) / 2} {change(8) + 10n} {0.6 + level(8) / 2}
++ {change(9)} {0.6 + level(8) / 2} {change(9) + 10n} {0.6 + level(9) / 2}
++ {change(10)} {0.6 + level(9) / 2} {change(10) + 10n} {0.6 + level(10) / 2}
++ {change(11)} {0.6 + level(10) / 2} {change(11) + 10n} {0.6 + level(11) / 2}
++ {change(12)} {0.6 + level(11) / 2} {change(12) + 10n} {0.6 + level(12) / 2}
++ {change(13)} {0.6 + level(12) / 2} {change(13) + 10n} {0.6 + level(13) / 2}
++ {change(14)} {0.6 + level(13) / 2} {change(14) + 10n} {0.6 + level(14) / 2}
++ {change(15)} {0.6 + level(14) / 2} {change(15) + 10n} {0.6 + level(15) / 2}
++ {change(16)} {0.6 + level(15) / 2} {change(16) + 10n} {0.6 + level(16) / 2}
++ {change(17)} {0.6 + level(16) / 2} {change(17) + 10n} {0.6 + level(17) / 2})
+vinn inn_source 0 pwl(0 {0.6 - level(0) / 2}
++ {change(1)} {0.6 - level(0) / 2} {change(1) + 10n} {0.6 - level(1) / 2}
++ {change(2)} {0.6 - level(1) / 2} {change(2) + 10n} {0.6 - level(2) / 2}
++ {change(3)} {0.6 - level(2) / 2} {change(3) + 10n} {0.6 - level(3) / 2}
++ {change(4)} {0.6 - level(3) / 2} {change(4) + 10n} {0.6 - level(4) / 2}
++ {change(5)} {0.6 - level(4) / 2} {change(5) + 10n} {0.6 - level(5) / 2}
++ {change(6)} {0.6 - level(5) / 2} {change(6) + 10n} {0.6 - level(6) / 2}
++ {change(7)} {0.6 - level(6) / 2} {change(7) + 10n} {0.6 - level(7) / 2}
++ {change(8)} {0.6 - level(7) / 2} {change(8) + 10n} {0.6 - level(8) / 2}
++ {change(9)} {0.6 - level(8) / 2} {change(9) + 10n} {0.6 - level(9) / 2}
++ {change(10)} {0.6 - level(9) / 2} {change(10) + 10n} {0.6 - level(10) / 2}
++ {change(11)} {0.6 - level(10) / 2} {change(11) + 10n} {0.6 - level(11) / 2}
++ {change(12)} {0.6 - level(11) / 2} {change(12) + 10n} {0.6 - level(12) / 2}
++ {change(13)} {0.6 - level(12) / 2} {change(13) + 10n} {0.6 - level(13) / 2}
++ {change(14)} {0.6 - level(13) / 2} {change(14) + 10n} {0.6 - level(14) / 2}
++ {change(15)} {0.6 - level(14) / 2} {change(15) + 10n} {0.6 - level(15) / 2}
++ {change(16)} {0.6 - level(15) / 2} {change(16) + 10n} {0.6 - level(16) / 2}
++ {change(17)} {0.6 - level(16) / 2} {change(17) + 10n} {0.6 - level(17) / 2})
+
+.csparam tclk = {tclk}
+.csparam tconv = {tconv}
+.csparam tstart = {tstart}
+.csparam tend = {tend}
+.csparam half = {vdd / 2}
+
+.control
+save v(inp_source) v(inn_source) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(tst)
+tran 1n $&tend 0 1n uic
+let n0 = 0
+let count = 18
+let with_stream = 1
+.include conversions.inc
+.endc
+
+.end
