@@ -2,9 +2,10 @@
 
 .include harness.sp
 
-* code = zero + slope * input, the endpoint line of dc_transfer at slow
-.param zero = ZERO
-.param slope = SLOPE
+* code = zero + slope * input, the endpoint line of dc_transfer at slow (schematic with the
+* extracted comparator, 2026-12-24): 20 at -0.8 V and 1003 at +0.8 V
+.param zero = 511.5
+.param slope = 614.375
 * the corrections fall in the LSB above codes 256 and 640, where an up step that is left short
 * makes D8 or D7 read 0 and E1 and E0 add two
 .func target(n) {(n < 9) ? 257 + (n - 4) / 4 : 641 + (n - 13) / 4}

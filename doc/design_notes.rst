@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each failure met while the first circuit was built, with its cause and the fix. Every figure
-comes from a schematic run of the bench that the note names, at tt unless a corner is named. A
-symptom's figures are those of the cut that failed, and a fix's figures those of the present
-cells.
+Each failure met while the circuit was built, with its cause and the fix. Every figure comes
+from a run of the bench that the note names, at tt unless a corner is named, on the schematic
+unless the note says that the comparator was extracted from its layout. A symptom's figures are
+those of the cut that failed, and a fix's figures those of the present cells.
 
 Comparator
 ----------
@@ -82,6 +82,101 @@ Overshoot of the rail-driven nodes at fast
    1.381 V as tracking starts, then falls to -0.02 V. The bench now runs at ``reltol=1e-5``,
    since at 1e-3 the peak was under-resolved (1.347 V). Not fixed: a node that sits at the
    supply overshoots it at any edge that couples onto it, so the row stands in the pending list.
+
+Stress on the series pull-down at the hold edge
+   Symptom: ``max_device_v`` of 1.49 V at slow and 1.43 V at tt, across pull_cascode at the hold
+   edge, while the row ran at fast alone and read 1.38 V there. Cause: at the hold edge the
+   bottom reset and the gate pull-down raced; at cold and low supply the pull-down won, so the
+   boosted gate came down across the series device before the boost capacitor's bottom plate had
+   been reset. Fix: the pull-down (pull_cascode and pull) ends on the bottom plate and is opened
+   by discharge = nor(smp_in, connect), where connect is the complement of the bottom reset, so it
+   can only conduct once the plate is at vss; smp is slowed inside the cell through an rhigh
+   0.5u/10u and 10 fF, which softens the edge that couples onto the supply-held nodes. The row now
+   runs at every corner: 1.214 V at tt, 1.150 V at slow (sense) and 1.337 V at fast
+   (``bootstrap``, schematic, 2026-12-24).
+
+Overshoot at the start of tracking, third attempt
+   Symptom: 1.337 V at fast against the project's 1.32 V row, across drive_start and gate_charge
+   10.7 ns after smp rises. Cause: the same edge coupling as in the note above, smaller with the
+   slowed smp. Not fixed in three attempts (1.347 V in the first cut at ``reltol=1e-3``, 1.381 V
+   at ``reltol=1e-5``, 1.337 V with the sequence above); the row stands in the pending list.
+   Other figures of the same runs: leakage 0.0023 nA at tt and 0.065 nA at fast, pedestal spread
+   0.44 mV at tt and 1.23 mV at fast, 0.128 pJ a cycle at tt and 0.276 pJ at fast.
+
+CDAC drivers
+------------
+
+The correction never worked
+   Symptom: ``dc_transfer`` printed ``corrections_made`` 0, 0 and 1 at tt, slow and fast, and the
+   binary endpoint error equalled the corrected one. Cause: the b8 drivers (1u/0.13u PMOS, about
+   3 ns on 0.4 pF) settled some 60 time constants in the 178 ns before the next decision, so no
+   step was ever left short. Fix: an rhigh resistor in the branch that switches, 14 um for b8 and
+   33 um for b7, sized so that the step is left 0.5 to 0.7 LSB short at slow. The ``settling``
+   bench prints 0.632 LSB at slow (b8; b7 0.585, least of b8 and b7 0.584), 0.048 at tt and
+   0.0014 at fast.
+
+A series resistor in both directions
+   Symptom: the settling error did not grow with the resistor and changed sign between sizes.
+   Cause: with one resistor between each inverter and its plate, the plates that hold still sat
+   behind it too; the switching step dragged them along through the top plate and they returned
+   later, cancelling part of the switching plate's error. Fix: each b8 and b7 half only ever moves
+   one way in a conversion (an a half only falls, a b half only rises), so rhigh sits in that
+   branch alone and the other rail holds the plate stiffly.
+
+Code-dependent kick
+   Symptom: with the rhigh drivers, ``dc_transfer`` missed its 1.5 LSB row: 2.05 LSB at tt, 2.8 at
+   slow and 1.5 at fast, with codes 16 and 1007 at -0.8 V and +0.8 V. The transfer rose too fast
+   within each quarter of the range and fell back at codes 256, 512 and 768. Cause: the
+   comparator's clock edge kicks both top plates by about 10 mV of common mode, and a plate whose
+   driver cannot follow within about 2 ns drops out of its side's capacitance for that instant.
+   The hold devices were unequal: 12.6 kohm for a 0.3u PMOS on vref against 2.9 kohm for the 0.15u
+   NMOS on vss at tt (18.4 k against 2.9 k at ss, -40 C). Once a bit has switched, one side holds
+   more plates on the PMOS and the other more on the NMOS, so the kick became differential in
+   proportion to the code: -3.4 and +3.2 mV at the latch with the first stiff b8 and b7 drivers,
+   -8.5 and +7.8 mV with b8 and b7 held through rhigh (probe runs at tt with the extracted
+   comparator). Fix: every PMOS that holds a plate at vref is 1.3u, about 3 kohm like the NMOS,
+   and b8 and b7 hold through their stiff rail; the differential kick fell below 0.5 mV with
+   about -11 mV common mode, and codes read 20, 216, 807 and 1003 at -0.8, -0.48, +0.48 and
+   +0.8 V. The b6a tristate's sizes made no difference in two variants tried.
+
+Comparator layout
+-----------------
+
+These notes come from ``make layout``, the kit's DRC deck and LVS in ``signoff run
+signoff/comparator.toml``, and the extracted comparator in ``decision``.
+
+Off-grid shapes
+   Symptom: DRC errors on shapes whose edges fell off the kit's grid, from coordinates computed
+   as fractions. Fix: the script snaps every computed coordinate to the 5 nm grid.
+
+NBL.b between well ties
+   Symptom: NBL.b (nBuLay space or notch, 1.5 um) flagged between separate short N+ ties. Fix:
+   one long ntap along the PMOS well.
+
+Via size and overlap
+   Symptom: V1.a and V1.b errors on the first vias. Fix: vias of the rule's size with the metal
+   pads that the rules ask around them.
+
+Decision failed with the first routing
+   Symptom: the extracted comparator decided wrongly at 1 mV in ``decision``. Cause: the first
+   routing gave the two sides unequal wiring, a systematic offset larger than the input. Fix:
+   the input pair's halves in a cross-quad common centroid with dummies, and each net routed as
+   the mirror image of its partner; the residual systematic offset is 0.1 to 0.25 mV in probe
+   runs. The cell is 17.07 um by 23.78 um with about 74 fF of wiring in the extracted netlist.
+
+Layout rule script
+------------------
+
+Wide-line spacing not in the kit's deck
+   Cause: the kit's DRC deck does not check the spacing of wide lines to each other (the
+   Metal1 to Metal5 rules on lines wider than 0.3 um and 0.39 um, and the TopMetal2 rule on lines
+   wider than 5 um). Fix: ``layout/rules.py`` measures them, with LU.b, and its cases in
+   ``tests/cases/layout_rule_cases.py`` draw one break and one pass of each.
+
+A cell that outlived its layout
+   Symptom: a crash in the rule script's tests. Cause: a klayout Cell object was used after the
+   Layout that owned it had been freed. Fix: ``load`` returns the Layout with its top cell, so
+   the caller holds both.
 
 Logic and co-simulation
 -----------------------

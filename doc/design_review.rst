@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work. Each finding is a concrete case worked through the plan
 by hand, with short models and with single-device runs, before the circuits existed. A second
-review, by reading the plan and the specification, later added one case (S1). The table keeps
+review, by reading the plan and the specification, later added one case (S1), and a review of the
+landed design added three (V1 to V3). The table keeps
 each finding, the case that failed, the fix, and the test or run that covers it now. A run that
 belongs to a part not built yet is named as such, and the part stands in ``signoff/pending``.
 
@@ -22,9 +23,10 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        budgeted noise, and the offset moved with common mode.
      - serious
      - Split-capacitor switching holds the common mode at 0.60 V, and the input pair is NMOS.
-     - ``decision`` at slow (1.85 ns) and ``noise`` at every corner (0.21 to 0.30 mV rms), both
-       at 0.60 V common mode (``signoff run``, schematic). The recorded ``make`` sweep of
-       ``dc_transfer`` over mismatch seeds is not built yet.
+     - ``decision`` at slow and ``noise`` at every corner, both at 0.60 V common mode, on the
+       extracted comparator (``signoff run``; figures in the README), and the same benches at the
+       crossings of the ranges (``make crossings``). ``make mismatch`` records ``dc_transfer``
+       over ten mismatch seeds (``doc/characterisation.rst``).
    * - R2
      - The logic took each decision on the edge that also reset the comparator, with a margin of
        two sub-nanosecond paths.
@@ -72,9 +74,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - MSB settling used nearly the whole correction range, leaving nothing for noise.
      - minor
      - MSB drivers settle to 0.7 LSB at slow.
-     - ``dc_transfer`` at slow converts to 1.0 LSB of the endpoint line (``signoff run``,
-       schematic). No bench measures the settling of a step on its own yet, and the model's
-       settling and noise terms are not built yet.
+     - ``settling`` at every corner, held at 0.7 LSB by the project's row (0.632 LSB at slow, see
+       V1). The model's settling and noise terms are not built yet.
    * - R10
      - A rule of every terminal pair below 1.32 V cannot hold for a bootstrapped switch, and the
        gate pull-down truly saw 2.3 V.
@@ -82,8 +83,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - The rule is Vgs, Vgd and Vds of every device. A series NMOS with its gate at vdd sits in the
        pull-down.
      - ``bootstrap`` prints the largest device voltage over track and hold cycles, held by the
-       project's row at fast. The row is unmet at 1.381 V (``signoff run``, schematic), from edge
-       overshoot of nodes that sit at the supply, and stands in ``signoff/pending``.
+       project's row at every corner (see V2). The row is unmet at 1.337 V at fast (schematic),
+       from edge overshoot of nodes that sit at the supply, and stands in ``signoff/pending``.
    * - R11
      - The CDAC power budget was ten times the charge drawn, so it would hide a large fault.
      - minor
@@ -101,7 +102,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        set".
      - minor
      - The comparator's analog configuration keeps its own limits.
-     - Comparator layout, not built yet.
+     - ``signoff/comparator.toml`` includes ``signoff/comparator.limits.toml`` alone, and
+       ``signoff run`` of it passes its DRC, LVS and decision-time row in CI.
    * - S1
      - Every DAC step is scaled by Ctot/(Ctot + Cp), so at fast +0.77 V and +0.80 V both read
        1023, and about 22 LSB are lost at each end. Inputs that stop at 0.75 V hide it.
@@ -112,3 +114,30 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        puts the full scale about 4 % above 1.6 Vpp with the estimated 58 fF (``dc_transfer``,
        schematic). The DC inputs now span -0.8 V to +0.8 V.
      - ``dc_transfer`` at every corner, with the project's row on its saturation margin.
+   * - V1
+     - The correction never worked: ``dc_transfer`` printed ``corrections_made`` 0, 0 and 1 at
+       tt, slow and fast, since the b8 drivers (about 3 ns on 0.4 pF) settled some 60 time
+       constants before the next decision.
+     - serious
+     - rhigh in the switching branch of each b8 and b7 half (14 um and 33 um) leaves the step 0.5
+       to 0.7 LSB short at slow. Every PMOS that holds a plate is 1.3u, so that the comparator's
+       clock kick stays common mode whatever the code (design notes, "Code-dependent kick").
+     - ``settling`` at every corner holds each step's error at 0.7 LSB or less (0.632 at slow,
+       0.048 at tt, 0.0014 at fast) and the b8 and b7 steps at 0.5 LSB or more at slow (0.584);
+       ``correction`` at slow; ``dc_transfer`` prints ``corrections_made`` at every corner
+       (``signoff run``, extracted comparator). The planted fault ``slow_msb_fall`` must fail
+       the settling row.
+   * - V2
+     - The series device of the bootstrap's gate pull-down saw 1.49 V at the hold edge at slow and
+       1.43 V at tt, while the row ran at fast alone.
+     - serious
+     - The pull-down ends on the boost capacitor's bottom plate and opens only once the plate has
+       been reset (nor of smp and the reset's complement), and smp is slowed inside the cell.
+     - ``bootstrap`` at every corner: 1.214 V at tt, 1.150 V at slow, 1.337 V at fast (schematic,
+       2026-12-24). The edge overshoot at fast misses the 1.32 V row after three attempts and
+       stands in ``signoff/pending``.
+   * - V3
+     - The driver netlist repeated one comment on twenty devices.
+     - minor
+     - One comment above each group of equal devices gives the reason once.
+     - Reading ``cells/cdac_driver.sp``.
