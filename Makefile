@@ -28,6 +28,7 @@ LAYOUT_GDS := $(BUILD)/gds/comparator.gds
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): $(ROOT)/layout/comparator.py
+	rm -f $@
 	cd $(ROOT) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py
 	@test -f $@ || (echo "klayout made no $@"; false)
 

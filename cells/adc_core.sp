@@ -30,11 +30,9 @@ xdrivern dn17 dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2
 
 xcomparator topp topn cmpclk outp outn vdda vss comparator
 
-* estimated wiring
-* top plate across a 60 um array and on to the switch and comparator
+* estimated wiring, until the array is drawn
 xwiretopp topp vss cparasitic c=25f $ top plate across a 60 um array to the switch and comparator
 xwiretopn topn vss cparasitic c=25f $ top plate across a 60 um array to the switch and comparator
-* b6a runs from the array edge to its switch
 xwireinp b6ap vss cparasitic c=4f $ array edge to the switch
 xwireinn b6an vss cparasitic c=4f $ array edge to the switch
 .ends adc_core

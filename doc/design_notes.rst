@@ -164,6 +164,16 @@ Decision failed with the first routing
    the mirror image of its partner; the residual systematic offset is 0.1 to 0.25 mV in probe
    runs. The cell is 17.07 um by 23.78 um with about 74 fF of wiring in the extracted netlist.
 
+A planted layout fault that LVS did not see
+   Symptom: the first planted fault of the layout script, the p side latch nmos with its gate on
+   its own drain, passed LVS in ``signoff run signoff/comparator.toml``. Cause: the slip made the
+   router refuse (two stubs meet), and the script stopped with ``SystemExit``, which
+   ``klayout -r`` ends silently with status 0; the copy that the fault check builds in still held
+   the good GDS, and LVS read that. Fix: the script stops through its own ``fail``, which prints
+   the reason and exits with status 1, the Makefile deletes the GDS before it draws, and the
+   planted fault is a slip that still draws, the latch pair at 0.13 um for 0.2 um; LVS fails on
+   it.
+
 Layout rule script
 ------------------
 

@@ -46,7 +46,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - serious
      - 0.4 V peak on each side.
      - ``sine`` (function_tt) drives 0.356 V peak on each side, -1 dBFS of 0.4 V, and its codes
-       fit a sine to 0.53 LSB at tt (``signoff run``, schematic).
+       fit a sine to 0.46 LSB at tt (``signoff run``, 2026-12-24, comparator extracted, rest schematic).
    * - R5
      - The model had no DAC gain term, so it would miss the transistors by about 5 LSB at the
        ends.
@@ -89,8 +89,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - The CDAC power budget was ten times the charge drawn, so it would hide a large fault.
      - minor
      - 0.3 uW for the DAC and drivers.
-     - ``power`` prints the reference energy a conversion on its own line, 1.10 pJ at tt
-       (0.22 uW; ``signoff run``, schematic).
+     - ``power`` prints the reference energy a conversion on its own line, 1.12 pJ at tt
+       (0.22 uW; ``signoff run``, 2026-12-24, comparator extracted, rest schematic).
    * - R12
      - The plan said an unsettled step can only read 0 where 1 was right; either error occurs.
      - minor

@@ -1,5 +1,6 @@
 import copy
 import os
+import sys
 
 import pya
 
@@ -29,6 +30,13 @@ METAL1, VIA1, METAL2, VIA2, METAL3 = (layout.layer(n, 0) for n in (8, 19, 10, 29
 METAL2_TEXT = layout.layer(10, 25)
 
 
+def fail(message):
+    """Stop with the reason and a non-zero status: klayout -r ends a SystemExit with a string
+    silently and with status 0."""
+    print(f"comparator layout: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 def snap(value, grid=0.005):
     return round(value / grid) * grid
 
@@ -44,7 +52,7 @@ def square(layer, x, y, size):
 def pcell(name, **parameters):
     cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in parameters.items()})
     if cell is None:
-        raise SystemExit(f"no {name} pcell: set KLAYOUT_PATH to the kit's klayout folder")
+        fail(f"no {name} pcell: set KLAYOUT_PATH to the kit's klayout folder")
     return cell
 
 
@@ -238,7 +246,7 @@ for net in sorted(net_channels, key=lambda n: (-len(net_channels[n]), n)):
         if all(free(x, low, high) for x in {k * PITCH, -k * PITCH}):
             break
     else:
-        raise SystemExit(f"no room for the {net} riser")
+        fail(f"no room for the {net} riser")
     occupied += [(k * PITCH, low, high), (-k * PITCH, low, high)]
     if twin == net:
         risers[net] = [-k * PITCH, k * PITCH]
@@ -289,7 +297,7 @@ def assign_tracks(c):
             if all(m in track for g in group for m in lower[g] if m not in group):
                 break
         else:
-            raise SystemExit(f"channel {c}: stubs meet in a cycle")
+            fail(f"channel {c}: stubs meet in a cycle")
         level = max([max(track[m]) + 1 for g in group for m in lower[g] if m in track], default=0)
         if len(group) == 2 and not apart(*group):
             union = (min(-1.2, *(spans[g][0] for g in group)), max(1.2, *(spans[g][1] for g in group)))
@@ -311,12 +319,12 @@ def assign_tracks(c):
 
     for t in terminals:
         if any(t.net in pair for pair in crossings) and abs(t.x) < 1.2:
-            raise SystemExit(f"channel {c}: a {t.net} stub is in the way of the crossover")
+            fail(f"channel {c}: a {t.net} stub is in the way of the crossover")
     for b in terminals:
         for a in terminals:
             if b.side == "up" and a.side == "down" and a.net != b.net and abs(a.x - b.x) < CLEAR:
                 if level_of(track, b.net, b.x) >= level_of(track, a.net, a.x):
-                    raise SystemExit(f"channel {c}: {b.net} and {a.net} stubs meet")
+                    fail(f"channel {c}: {b.net} and {a.net} stubs meet")
     return track, spans, len(levels), crossings
 
 
