@@ -121,9 +121,11 @@ module, Verilator, Icarus Verilog, GNU make, a C++ compiler and Python 3.11 with
 | `make crossings` | outside CI: each block's shortest bench and `dc_transfer` at the crossings of the supply, temperature and process ranges (`characterisation/crossings.toml`) |
 | `make mismatch` | outside CI: `offset` over 100 mismatch seeds and `dc_transfer` over 10 at tt, with a summary |
 
-`.ci/run` installs what the project uses and runs `make test`. On 2026-12-23 the sign-off run
-took 16 minutes on 8 cores (58 CPU minutes), most of it in the 32 conversions of `sine`, and the
-whole of `.ci/run` on a clean clone took 15 minutes.
+`.ci/run` installs what the project uses and runs `make test`. On 2026-12-24 the sign-off run of
+the converter took 18 minutes on 8 cores (73 CPU minutes), most of it in the 32 conversions of
+`sine` and in the 18 of `correction` at slow, and the whole of `.ci/run` on a clean clone of the
+commit before this one (the same sources, an older README) took 21 minutes and ended as it should:
+comparator SIGNOFF PASS, converter SIGNOFF OPEN with both planted faults caught.
 
 ## Files
 
