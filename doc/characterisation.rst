@@ -4,7 +4,8 @@ Characterisation
 Two sweeps that run outside CI, once, and are recorded here with their failures: the crossings of
 the specification's supply, temperature and process ranges (``make crossings``), and the mismatch
 sweep at tt (``make mismatch``). Both simulate the comparator from its extracted layout
-(capacitance only, the cell file of every run begins "comparator, extracted by Magic") and the
+(capacitance only; the cell file of every run that holds it begins "comparator, extracted by
+Magic") and the
 bootstrap, CDAC, drivers and kit cells from their schematics. ``signoff sim`` labels every row of
 these runs "on the schematic", since its label names the other cells' netlists; the comparator is
 extracted in all of them. No run here is a sign-off.

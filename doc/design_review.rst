@@ -120,13 +120,14 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        constants before the next decision.
      - serious
      - rhigh in the switching branch of each b8 and b7 half (14 um and 33 um) leaves the step 0.5
-       to 0.7 LSB short at slow. Every PMOS that holds a plate is 1.3u, so that the comparator's
-       clock kick stays common mode whatever the code (design notes, "Code-dependent kick").
+       to 0.7 LSB short at slow. Every PMOS that holds a plate without rhigh is 1.3u, so that the
+       comparator's clock kick stays common mode whatever the code (design notes,
+       "Code-dependent kick").
      - ``settling`` at every corner holds each step's error at 0.7 LSB or less (0.632 at slow,
        0.048 at tt, 0.0014 at fast) and the b8 and b7 steps at 0.5 LSB or more at slow (0.584);
-       ``correction`` at slow; ``dc_transfer`` prints ``corrections_made`` at every corner
-       (``signoff run``, extracted comparator). The planted fault ``slow_msb_fall`` must fail
-       the settling row.
+       ``correction`` at slow, 0 step-backs, 0 skipped codes and 5 corrections; ``dc_transfer``
+       prints ``corrections_made`` at every corner (``signoff run``, 2026-12-24, extracted
+       comparator). The planted fault ``slow_msb_fall`` fails the settling row in CI.
    * - V2
      - The series device of the bootstrap's gate pull-down saw 1.49 V at the hold edge at slow and
        1.43 V at tt, while the row ran at fast alone.

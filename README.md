@@ -58,8 +58,8 @@ in the sign-off run below, schematic).
 ## Results
 
 Every figure below comes from one run of `make signoff` on 2026-12-24 on the sources of this
-commit (`signoff run signoff/nicmonsar.toml`, 18 minutes on 8 cores). The comparator is simulated from its extracted layout (Magic,
-capacitance only) in every bench that holds it; the bootstrap, CDAC, drivers and the kit's
+commit (`signoff run signoff/nicmonsar.toml`, 18 minutes on 8 cores). The comparator is simulated
+from its extracted layout (Magic, capacitance only) in every bench that holds it; the bootstrap, CDAC, drivers and the kit's
 standard cells are simulated from their schematics. `signoff` labels a row "schematic" whenever
 any cell of its deck is, so its own values file calls every row here schematic. The benches are in
 `benches/`.
@@ -83,8 +83,8 @@ any cell of its deck is, so its own values file calls every row here schematic. 
 | bootstrap_voltage, largest device voltage (own row) | ≤ 1.32 V | 1.214 | 1.150 | 1.337, unmet | schematic |
 
 The comparator's own configuration, `signoff run signoff/comparator.toml` on the same day, passes
-DRC with the kit's deck, LVS and extraction, and its decision time at 1 mV at slow on the extracted
-netlist alone. The project's rule script (`make layout-rules`) finds no LU.b or wide-line spacing
+DRC with the kit's deck, LVS and extraction, and meets its one row, the decision time at 1 mV at
+slow, on the extracted netlist alone. The project's rule script (`make layout-rules`) finds no LU.b or wide-line spacing
 error in its GDS.
 
 The correction bench converts 18 DC inputs a quarter LSB apart across the transitions after the b8
@@ -123,8 +123,8 @@ module, Verilator, Icarus Verilog, GNU make, a C++ compiler and Python 3.11 with
 
 `.ci/run` installs what the project uses and runs `make test`. On 2026-12-24 the sign-off run of
 the converter took 18 minutes on 8 cores (73 CPU minutes), most of it in the 32 conversions of
-`sine` and in the 18 of `correction` at slow, and the whole of `.ci/run` on a clean clone of the
-commit before this one (the same sources, an older README) took 21 minutes and ended as it should:
+`sine` and in the 18 of `correction` at slow, and the whole of `.ci/run` on a clean clone of
+commit 83215bb (the same sources, older documents) took 21 minutes and ended as it should:
 comparator SIGNOFF PASS, converter SIGNOFF OPEN with both planted faults caught.
 
 ## Files
