@@ -24,10 +24,10 @@ xmn16 out16 in16 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 xr16 rise16 out16 vss rhigh w=0.5u l=14u $ b8b rise, tau about 30 ns at slow
 xmp15 out15 in15 vref vref sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xmn15 fall15 in15 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr15 fall15 out15 vss rhigh w=0.5u l=33u $ b7a fall, half the load of b8 for half the step
+xr15 fall15 out15 vss rhigh w=0.5u l=33u $ b7a fall, tau about 35 ns at slow: half the load and half the step of b8 ask a slightly longer tau to be left as short
 xmp14 rise14 in14 vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn14 out14 in14 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xr14 rise14 out14 vss rhigh w=0.5u l=33u $ b7b rise, half the load of b8 for half the step
+xr14 rise14 out14 vss rhigh w=0.5u l=33u $ b7b rise, tau about 35 ns at slow: half the load and half the step of b8 ask a slightly longer tau to be left as short
 
 * b6a, the input-sampled units
 * tristate while en is low, so that the bootstrap switch can hold this plate at the input

@@ -113,7 +113,7 @@ The correction never worked
    step was ever left short. Fix: an rhigh resistor in the branch that switches, 14 um for b8 and
    33 um for b7, sized so that the step is left 0.5 to 0.7 LSB short at slow. The ``settling``
    bench prints 0.632 LSB at slow (b8; b7 0.585, least of b8 and b7 0.584), 0.048 at tt and
-   0.0014 at fast.
+   0.0014 at fast (``signoff run``, 2026-12-24, extracted comparator as the load).
 
 A series resistor in both directions
    Symptom: the settling error did not grow with the resistor and changed sign between sizes.
@@ -137,7 +137,8 @@ Code-dependent kick
    comparator). Fix: every PMOS that holds a plate at vref is 1.3u, about 3 kohm like the NMOS,
    and b8 and b7 hold through their stiff rail; the differential kick fell below 0.5 mV with
    about -11 mV common mode, and codes read 20, 216, 807 and 1003 at -0.8, -0.48, +0.48 and
-   +0.8 V. The b6a tristate's sizes made no difference in two variants tried.
+   +0.8 V (``dc_transfer`` at tt, extracted comparator). The b6a tristate's sizes made no
+   difference in two variants tried.
 
 Comparator layout
 -----------------
@@ -178,6 +179,7 @@ Layout rule script
 ------------------
 
 Wide-line spacing not in the kit's deck
+   Symptom: the specification's wide-line rules had no check in the flow.
    Cause: the kit's DRC deck does not check the spacing of wide lines to each other (the
    Metal1 to Metal5 rules on lines wider than 0.3 um and 0.39 um, and the TopMetal2 rule on lines
    wider than 5 um). Fix: ``layout/rules.py`` measures them, with LU.b, and its cases in

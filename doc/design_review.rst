@@ -46,7 +46,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - serious
      - 0.4 V peak on each side.
      - ``sine`` (function_tt) drives 0.356 V peak on each side, -1 dBFS of 0.4 V, and its codes
-       fit a sine to 0.46 LSB at tt (``signoff run``, 2026-12-24, comparator extracted, rest schematic).
+       fit a sine to 0.46 LSB at tt (``signoff run``, 2026-12-24, comparator extracted, rest
+       schematic).
    * - R5
      - The model had no DAC gain term, so it would miss the transistors by about 5 LSB at the
        ends.
@@ -83,7 +84,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - The rule is Vgs, Vgd and Vds of every device. A series NMOS with its gate at vdd sits in the
        pull-down.
      - ``bootstrap`` prints the largest device voltage over track and hold cycles, held by the
-       project's row at every corner (see V2). The row is unmet at 1.337 V at fast (schematic),
+       project's row at every corner (see V2). The row is unmet at 1.337 V at fast (``signoff run``, 2026-12-24, schematic),
        from edge overshoot of nodes that sit at the supply, and stands in ``signoff/pending``.
    * - R11
      - The CDAC power budget was ten times the charge drawn, so it would hide a large fault.
@@ -116,7 +117,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - ``dc_transfer`` at every corner, with the project's row on its saturation margin.
    * - V1
      - The correction never worked: ``dc_transfer`` printed ``corrections_made`` 0, 0 and 1 at
-       tt, slow and fast, since the b8 drivers (about 3 ns on 0.4 pF) settled some 60 time
+       tt, slow and fast (``signoff run`` of b39456f, schematic), since the b8 drivers (about 3 ns on 0.4 pF) settled some 60 time
        constants before the next decision.
      - serious
      - rhigh in the switching branch of each b8 and b7 half (14 um and 33 um) leaves the step 0.5
@@ -125,12 +126,14 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        "Code-dependent kick").
      - ``settling`` at every corner holds each step's error at 0.7 LSB or less (0.632 at slow,
        0.048 at tt, 0.0014 at fast) and the b8 and b7 steps at 0.5 LSB or more at slow (0.584);
-       ``correction`` at slow, 0 step-backs, 0 skipped codes and 5 corrections; ``dc_transfer``
-       prints ``corrections_made`` at every corner (``signoff run``, 2026-12-24, extracted
-       comparator). The planted fault ``slow_msb_fall`` fails the settling row in CI.
+       ``correction`` with 0 step-backs and 0 skipped codes at tt, slow and fast, and 5
+       corrections at slow; ``dc_transfer`` prints ``corrections_made`` at every corner
+       (``signoff run`` and, for ``correction`` at tt and fast, ``signoff sim``, 2026-12-24,
+       extracted comparator). The planted fault ``slow_msb_fall`` fails the settling row in CI.
    * - V2
      - The series device of the bootstrap's gate pull-down saw 1.49 V at the hold edge at slow and
-       1.43 V at tt, while the row ran at fast alone.
+       1.43 V at tt (``bootstrap`` run at those corners on b39456f, schematic), while the row ran
+       at fast alone.
      - serious
      - The pull-down ends on the boost capacitor's bottom plate and opens only once the plate has
        been reset (nor of smp and the reset's complement), and smp is slowed inside the cell.

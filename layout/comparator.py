@@ -157,6 +157,7 @@ def mirror_pairs(outer_to_inner, centre, gap):
 
 # input pair as a cross-quad, with dummies at the row ends and the tail in the lower row's gap
 pair_half = dict(w=4, l=0.6, ng=2)
+# a dummy is one finger of the pair (2u x 0.6u), so the outer fingers see the same poly and diffusion edges as the inner
 dummy = nmos(w=2, l=0.6, strips=["vss", "vss"], gate="vss")
 tail = nmos(w=0.5, l=1, strips=["vss", "tail"], gate="clk")
 pair_lower = mirror_pairs([dummy, nmos(**pair_half, strips=["tail", "intn", "tail"], gate="inn")], tail, 0.30)

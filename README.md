@@ -57,8 +57,9 @@ in the sign-off run below, schematic).
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-24 on the sources of this
-commit (`signoff run signoff/nicmonsar.toml`, 18 minutes on 8 cores). The comparator is simulated
+Every figure below comes from one run of `make signoff` on 2026-12-24 on the sources of commit
+83215bb (`signoff run signoff/nicmonsar.toml`, 18 minutes on 8 cores), unless a row names
+another run; since then the circuits have changed only in their comments. The comparator is simulated
 from its extracted layout (Magic, capacitance only) in every bench that holds it; the bootstrap, CDAC, drivers and the kit's
 standard cells are simulated from their schematics. `signoff` labels a row "schematic" whenever
 any cell of its deck is, so its own values file calls every row here schematic. The benches are in
@@ -77,9 +78,9 @@ any cell of its deck is, so its own values file calls every row here schematic. 
 | comparator_noise, .noise estimate (stretch) | ≤ 0.5 mV rms | 0.23 | 0.19 | 0.27 | extracted comparator |
 | settling_error, b8, b7 and b6 steps at the next decision (own row) | ≤ 0.7 LSB | 0.048 | 0.632 | 0.0014 | schematic drivers and CDAC, extracted comparator as load |
 | msb_settling_used, least b8 or b7 error at slow (own row) | ≥ 0.5 LSB | | 0.584 | | same run |
-| correction_monotonic, step-backs of the corrected code (own row) | 0 | | 0 | | comparator extracted, rest schematic |
-| correction_no_missing_code, codes skipped (own row) | 0 | | 0 | | same run |
-| correction_active, corrections made (own row) | ≥ 1 | | 5 | | same run |
+| correction_monotonic, step-backs of the corrected code (own row) | 0 | 0 | 0 | 0 | comparator extracted, rest schematic; tt and fast from `signoff sim` of `correction` the same day |
+| correction_no_missing_code, codes skipped (own row) | 0 | 0 | 0 | 0 | same runs |
+| correction_active, corrections made (own row, at slow) | ≥ 1 | 0 | 5 | 1 | same runs |
 | bootstrap_voltage, largest device voltage (own row) | ≤ 1.32 V | 1.214 | 1.150 | 1.337, unmet | schematic |
 
 The comparator's own configuration, `signoff run signoff/comparator.toml` on the same day, passes
@@ -88,10 +89,11 @@ slow, on the extracted netlist alone. The project's rule script (`make layout-ru
 error in its GDS.
 
 The correction bench converts 18 DC inputs a quarter LSB apart across the transitions after the b8
-and b7 steps at slow and prints the binary code, E1, E0 and the corrected code of each: the
-corrected code never steps back and never skips a code, and five conversions are corrected. At tt
-and fast the settling bench leaves the MSB steps under 0.05 LSB short, so the correction rows run
-at slow alone.
+and b7 steps and prints the binary code, E1, E0 and the corrected code of each. At every corner
+the corrected code never steps back and never skips a code. At slow five conversions are
+corrected. At tt and fast the settling bench leaves the MSB steps 0.048 and 0.0014 LSB short, so
+the correction has no work there (0 corrections at tt; 1 at fast, at the input just below the
+one where the binary code itself steps up), and the row that asks for corrections runs at slow alone.
 
 ngspice devices are silent in transient, so the noise figure is an estimate from `.noise` over
 the comparator's integration phase. The bootstrap's largest device voltage, 1.337 V at fast, is
@@ -123,9 +125,9 @@ module, Verilator, Icarus Verilog, GNU make, a C++ compiler and Python 3.11 with
 
 `.ci/run` installs what the project uses and runs `make test`. On 2026-12-24 the sign-off run of
 the converter took 18 minutes on 8 cores (73 CPU minutes), most of it in the 32 conversions of
-`sine` and in the 18 of `correction` at slow, and the whole of `.ci/run` on a clean clone of
-commit 83215bb (the same sources, older documents) took 21 minutes and ended as it should:
-comparator SIGNOFF PASS, converter SIGNOFF OPEN with both planted faults caught.
+`sine` and in the 18 of `correction`, then at slow alone. The whole of `.ci/run` on a clean clone
+of commit 83215bb took 21 minutes and ended as it should: comparator SIGNOFF PASS, converter
+SIGNOFF OPEN with both planted faults caught. Since then `correction` runs at every corner.
 
 ## Files
 
