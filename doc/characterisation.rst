@@ -202,6 +202,11 @@ and drive devices (gate_charge, drive_start and drive_follow at fs_hot_high) see
 The row stands in ``signoff/pending`` with its three attempts. At the crossings with a 1.08 V
 supply the largest device voltage is 1.10 V to 1.15 V.
 
+The decision time at 1 mV is longest at ss_hot, 3.27 ns, and not at the slow sign-off corner
+(2.83 ns). Its cause was not run down. It stays far inside the 25 ns row, which the specification
+sets at slow. In the same way the droop is largest at ss_hot, 0.054 LSB, against 0.009 LSB at
+the fast corner where the specification sets its row, and stays inside 1 LSB at every crossing.
+
 The largest settling error at a crossing is 0.135 LSB (ss_hot). The slow sign-off corner, with its
 wcs resistors at -40 C, leaves 0.632 LSB, so it alone sizes the MSB drivers, and the correction is
 at work there (``correction`` bench) and nowhere among the crossings but once.

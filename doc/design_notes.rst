@@ -147,16 +147,19 @@ These notes come from ``make layout``, the kit's DRC deck and LVS in ``signoff r
 signoff/comparator.toml``, and the extracted comparator in ``decision``.
 
 Off-grid shapes
-   Symptom: DRC errors on shapes whose edges fell off the kit's grid, from coordinates computed
-   as fractions. Fix: the script snaps every computed coordinate to the 5 nm grid.
+   Symptom: DRC errors on shapes whose edges fell off the kit's grid. Cause: coordinates computed
+   as fractions were used unrounded. Fix: the script snaps every computed coordinate to the 5 nm
+   grid.
 
 NBL.b between well ties
-   Symptom: NBL.b (nBuLay space or notch, 1.5 um) flagged between separate short N+ ties. Fix:
-   one long ntap along the PMOS well.
+   Symptom: NBL.b (nBuLay space or notch, 1.5 um) flagged between separate short N+ ties. Cause:
+   the gaps between the short ties were narrower than the rule's space. Fix: one long ntap along
+   the PMOS well.
 
 Via size and overlap
-   Symptom: V1.a and V1.b errors on the first vias. Fix: vias of the rule's size with the metal
-   pads that the rules ask around them.
+   Symptom: V1.a and V1.b errors on the first vias. Cause: the first vias were not of the rule's
+   size, and their metal pads were smaller than the enclosure that the rules ask. Fix: vias of the
+   rule's size with the metal pads that the rules ask around them.
 
 Decision failed with the first routing
    Symptom: the extracted comparator decided wrongly at 1 mV in ``decision``. Cause: the first
@@ -177,13 +180,6 @@ A planted layout fault that LVS did not see
 
 Layout rule script
 ------------------
-
-Wide-line spacing not in the kit's deck
-   Symptom: the specification's wide-line rules had no check in the flow.
-   Cause: the kit's DRC deck does not check the spacing of wide lines to each other (the
-   Metal1 to Metal5 rules on lines wider than 0.3 um and 0.39 um, and the TopMetal2 rule on lines
-   wider than 5 um). Fix: ``layout/rules.py`` measures them, with LU.b, and its cases in
-   ``tests/cases/layout_rule_cases.py`` draw one break and one pass of each.
 
 A cell that outlived its layout
    Symptom: a crash in the rule script's tests. Cause: a klayout Cell object was used after the

@@ -57,9 +57,9 @@ in the sign-off run below, schematic).
 
 ## Results
 
-Every figure below comes from one run of `make signoff` on 2026-12-24 on the sources of commit
-83215bb (`signoff run signoff/nicmonsar.toml`, 18 minutes on 8 cores), unless a row names
-another run; since then the circuits have changed only in their comments. The comparator is simulated
+Every figure below comes from the sign-off run of `signoff/nicmonsar.toml` inside `.ci/run` on a
+clean clone of commit bee2826 on 2026-12-24; later commits change only documents and the text of a
+reason. The comparator is simulated
 from its extracted layout (Magic, capacitance only) in every bench that holds it; the bootstrap, CDAC, drivers and the kit's
 standard cells are simulated from their schematics. `signoff` labels a row "schematic" whenever
 any cell of its deck is, so its own values file calls every row here schematic. The benches are in
@@ -78,15 +78,16 @@ any cell of its deck is, so its own values file calls every row here schematic. 
 | comparator_noise, .noise estimate (stretch) | ≤ 0.5 mV rms | 0.23 | 0.19 | 0.27 | extracted comparator |
 | settling_error, b8, b7 and b6 steps at the next decision (own row) | ≤ 0.7 LSB | 0.048 | 0.632 | 0.0014 | schematic drivers and CDAC, extracted comparator as load |
 | msb_settling_used, least b8 or b7 error at slow (own row) | ≥ 0.5 LSB | | 0.584 | | same run |
-| correction_monotonic, step-backs of the corrected code (own row) | 0 | 0 | 0 | 0 | comparator extracted, rest schematic; tt and fast from `signoff sim` of `correction` the same day |
-| correction_no_missing_code, codes skipped (own row) | 0 | 0 | 0 | 0 | same runs |
-| correction_active, corrections made (own row, at slow) | ≥ 1 | 0 | 5 | 1 | same runs |
+| correction_monotonic, step-backs of the corrected code (own row) | 0 | 0 | 0 | 0 | comparator extracted, rest schematic |
+| correction_no_missing_code, codes skipped (own row) | 0 | 0 | 0 | 0 | same run |
+| correction_active, corrections made (own row, at slow; tt and fast from the bench's log) | ≥ 1 | 0 | 5 | 1 | same run |
 | bootstrap_voltage, largest device voltage (own row) | ≤ 1.32 V | 1.214 | 1.150 | 1.337, unmet | schematic |
 
-The comparator's own configuration, `signoff run signoff/comparator.toml` on the same day, passes
-DRC with the kit's deck, LVS and extraction, and meets its one row, the decision time at 1 mV at
-slow, on the extracted netlist alone. The project's rule script (`make layout-rules`) finds no LU.b or wide-line spacing
-error in its GDS.
+The comparator's own configuration, `signoff/comparator.toml` in the same CI run, passes DRC with
+the kit's deck, LVS and extraction, and meets its one row, the decision time at 1 mV at slow
+(2.82 ns), on the extracted netlist alone. The project's rule script (`make layout-rules`, run by
+`make test` in the same CI run) finds no LU.b or wide-line spacing error in its GDS, and the
+farthest N+ point from a substrate tie is 13.45 um.
 
 The correction bench converts 18 DC inputs a quarter LSB apart across the transitions after the b8
 and b7 steps and prints the binary code, E1, E0 and the corrected code of each. At every corner
@@ -123,11 +124,12 @@ module, Verilator, Icarus Verilog, GNU make, a C++ compiler and Python 3.11 with
 | `make crossings` | outside CI: each block's shortest bench and `dc_transfer` at the crossings of the supply, temperature and process ranges (`characterisation/crossings.toml`) |
 | `make mismatch` | outside CI: `offset` over 100 mismatch seeds and `dc_transfer` over 10 at tt, with a summary |
 
-`.ci/run` installs what the project uses and runs `make test`. On 2026-12-24 the sign-off run of
-the converter took 18 minutes on 8 cores (73 CPU minutes), most of it in the 32 conversions of
-`sine` and in the 18 of `correction`, then at slow alone. The whole of `.ci/run` on a clean clone
-of commit 83215bb took 21 minutes and ended as it should: comparator SIGNOFF PASS, converter
-SIGNOFF OPEN with both planted faults caught. Since then `correction` runs at every corner.
+`.ci/run` installs what the project uses and runs `make test`. On 2026-12-24 the whole of
+`.ci/run` on a clean clone of commit bee2826, with an empty HOME, took 21 minutes on 8 cores, 20 of
+them in the converter's sign-off run. By the times of its run folders, the 32 conversions of `sine`
+took about 18 minutes, beside `dc_transfer` and `correction` at each corner at 10 to 12 minutes
+each. It ended as it should: comparator SIGNOFF PASS, converter SIGNOFF
+OPEN with 12 of its 22 specification items met, and both planted faults caught.
 
 ## Files
 
