@@ -1,7 +1,6 @@
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD := $(ROOT)/build
 COSIM_DIR := $(BUILD)/cosim
-RTL_DIR := $(BUILD)/rtl
 
 DESIGN := $(ROOT)/rtl/sar_logic.sv
 CLOCK_GATE_MODEL := $(ROOT)/rtl/sim/sg13g2_lgcp_1.v
@@ -10,12 +9,18 @@ CLOCK_GATE_MODEL := $(ROOT)/rtl/sim/sg13g2_lgcp_1.v
 COSIM_SOURCES := $(ROOT)/rtl/sar_cosim.v $(DESIGN) $(CLOCK_GATE_MODEL)
 COSIM_LIBRARY := $(COSIM_DIR)/sar_cosim.so
 
-.PHONY: all cosim cdac layout layout-rules test test-python test-rtl test-cosim signoff sine crossings mismatch clean
+# the real-number model in closed loop with the logic
+MODEL_DIR := $(BUILD)/model
+MODEL_BENCH := $(MODEL_DIR)/model_bench
+MODEL_SOURCES := $(ROOT)/model/model_bench.sv $(ROOT)/model/adc_model.sv $(DESIGN) $(CLOCK_GATE_MODEL)
+VERILATOR_LINT := -Wall -Wno-DECLFILENAME -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL -Wno-ZERODLY -Wno-SYNCASYNCNET
 
-all: cosim cdac layout
+.PHONY: all cosim model cdac layout layout-rules test test-python logic flow test-cosim signoff sine crossings mismatch datasheet clean
+
+all: cosim model cdac layout
 
 # what CI runs: the build, the own tests, then the whole sign-off of every configuration
-test: all test-python test-rtl test-cosim layout-rules signoff
+test: all test-python test-cosim layout-rules signoff
 
 cdac: $(ROOT)/cells/cdac.sp
 
@@ -62,11 +67,22 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES)
 	cd $(COSIM_DIR) && ngspice -b vlnggen $(COSIM_SOURCES) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	@test -f $@ || (cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no $@"; false)
 
-test-rtl:
-	mkdir -p $(RTL_DIR)
-	iverilog -g2012 -o $(RTL_DIR)/tb_sar_logic.vvp -s tb_sar_logic \
-	  $(ROOT)/tests/rtl/tb_sar_logic.sv $(DESIGN) $(CLOCK_GATE_MODEL)
-	cd $(RTL_DIR) && vvp -n tb_sar_logic.vvp
+model: $(MODEL_BENCH)
+
+$(MODEL_BENCH): $(MODEL_SOURCES)
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing -O2 $(VERILATOR_LINT) --top-module model_bench \
+	  -Mdir $(MODEL_DIR)/obj -o ../model_bench $(MODEL_SOURCES) > $(MODEL_DIR)/verilator.log 2>&1 \
+	  || (cat $(MODEL_DIR)/verilator.log; false)
+
+# the logic with the real-number model (Verilator), its reset test (Icarus) and a VCD of sar_logic
+logic:
+	cd $(ROOT) && python3 benches/logic/run.py --vcd $(BUILD)/logic/sar_logic.vcd
+
+# the stock OpenROAD flow of sar_logic and its figures
+flow:
+	cd $(ROOT) && python3 flow/run_flow.py
 
 # the deck names the library through ROOT, which signoff fills in for its own runs
 test-cosim: $(COSIM_LIBRARY)
@@ -88,5 +104,13 @@ mismatch: all
 	cd $(ROOT) && signoff sim -j 6 --samples 10 --corner tt --out $(BUILD)/mismatch/dc_transfer signoff/nicmonsar.toml dc_transfer
 	cd $(ROOT) && python3 -m characterisation.mismatch $(BUILD)/mismatch/offset 100 $(BUILD)/mismatch/dc_transfer 10
 
+# doc/datasheet.rst and its plots from a whole sign-off run and the model, for example
+# make datasheet RUN=build/signoff/nicmonsar RUN_NAME="the sign-off run of commit abc1234"
+RUN ?= $(BUILD)/signoff/nicmonsar
+RUN_NAME ?= the sign-off run in $(RUN)
+
+datasheet: model
+	cd $(ROOT) && python3 -m characterisation.datasheet $(RUN) "$(RUN_NAME)"
+
 clean:
-	rm -rf $(COSIM_DIR) $(RTL_DIR) $(BUILD)/gds
+	rm -rf $(COSIM_DIR) $(MODEL_DIR) $(BUILD)/logic $(BUILD)/flow $(BUILD)/gds

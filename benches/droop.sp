@@ -1,6 +1,6 @@
 * nicmonsar droop: hold of a +full-scale sample against a -full-scale input over a conversion
 
-.include ../cells/adc_core.sp
+.include core.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk = {1 / 2.8meg}

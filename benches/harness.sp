@@ -1,7 +1,7 @@
 * nicmonsar harness: supplies, clock, logic in the loop and the analog core
 * a deck that includes it supplies inp_source, inn_source, and the control section
 
-.include ../cells/adc_core.sp
+.include core.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk = {1 / 2.8meg}

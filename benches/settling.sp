@@ -1,6 +1,6 @@
 * nicmonsar settling: b8, b7 and b6 steps of both sides' dacs, error at the next decision
 
-.include ../cells/adc_core.sp
+.include core.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk = {1 / 2.8meg}

@@ -1,8 +1,4 @@
 * nicmonsar analog core
-.include bootstrap.sp
-.include cdac.sp
-.include cdac_driver.sp
-.include comparator.sp
 
 .subckt adc_core vinp vinn vref vdda vss smp hold cmpclk
 + dp17 dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0

@@ -233,3 +233,51 @@ Slow transients
    at tt (``signoff run``, 8 cores shared). In an earlier run of ``dc_transfer`` at tt the kit
    inverters on the 36 DAC lines took about a third of the time, but they stand for the logic's
    output stage and stay.
+
+Real-number model and its parameters
+------------------------------------
+
+These notes come from the ``model`` and ``agreement`` benches and their block runs
+(``signoff sim``, one corner at a time, 2026-12-24).
+
+Verilator stopped with an internal fault
+   Symptom: Verilator 5.046 ended with "internal fault" on the first cut of
+   ``model/adc_model.sv``, in lint as well. Cause: not found. Removing parts of the file narrowed
+   it to one function that summed both sides' top-plate charge in a loop with an ``if`` on the
+   side. Fix: one function a side (``top_p``, ``top_n``).
+
+Small steps look slow
+   Symptom: the block run gives the b5 to b0 steps time constants of 15 ns to 35 ns, as long as
+   the MSB steps. Cause: between the decision and the settled point both top plates drift by
+   about 4 uV at tt and 1 uV to 2 uV at fast whatever the step, which dominates the small
+   steps' errors (the same at ``reltol=1e-5``, so not numerical). Fix: none needed. Each time
+   constant is the one that leaves the measured error at the next decision, at most about
+   0.003 LSB for these steps, and the model uses it as it is.
+
+Loop variables lost in the offset search
+   Symptom: the offset bisection converged to the end of its bracket. Cause: ``destroy all``
+   between transients removes every vector made after a transient, the search state with them.
+   Fix: the state is made before the first transient.
+
+A fault that crashed instead of being caught
+   Symptom: with the b7a fall resistor ten times too long the block run stopped ("the b6 step of
+   the ones conversion is 1.174 of its weight"), and a crash is no catch. Twice too long left the
+   SNDR at 55.7 dB at slow, inside the row. Cause: ten times leaves the b7 step unsettled through
+   the b6 step, which the run refuses as a wrong drive; twice leaves the b7 error near 8 LSB, but
+   the effective time constant of the differential step only grows from 33 ns to 56 ns because
+   the rising half is unchanged. Fix: the planted fault is three times too long (99 um), which
+   the run measures at 71 ns and the model turns into 47.9 dB at slow.
+
+Logic and flow
+--------------
+
+Clock tree over the fanout limit
+   Symptom: the clock root drove 16 leaf buffers, twice the Liberty fanout limit of 8. Cause: with a
+   buffer distance of 100 um the tree had no level between its root and the leaves of this
+   160 um block. Fix: ``CTS_BUF_DISTANCE = 50``.
+
+Activity from the register-transfer level
+   Symptom: ``read_vcd`` of the logic bench's dump matched 58 of 1535 pins of the routed design.
+   Cause: the dump holds the RTL's registers and ports, not the netlist's internal nets. Fix:
+   none. OpenSTA propagates the activity from the matched pins, and the power figure is an
+   estimate on that basis.

@@ -1,0 +1,252 @@
+"""Logic bench: sar_logic in closed loop with the real-number model (Verilator) and its reset test
+(Icarus), both built from the sources in the run folder."""
+
+import argparse
+import os
+import pathlib
+import random
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure import stream  # noqa: E402
+from measure.linearity import RecordError  # noqa: E402
+from model.run import ModelError, read_parameters  # noqa: E402
+
+HERE = ROOT / "benches" / "logic"
+DESIGN = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "sim" / "sg13g2_lgcp_1.v"]
+MODEL = ROOT / "model" / "adc_model.sv"
+CASES = sorted((ROOT / "tests" / "cases").glob("logic_*.txt"))
+VERILATOR_LINT = ["-Wall", "-Wno-DECLFILENAME", "-Wno-BLKSEQ", "-Wno-PROCASSINIT", "-Wno-UNUSEDSIGNAL",
+                  "-Wno-ZERODLY", "-Wno-SYNCASYNCNET"]
+
+# the case whose run writes the VCD, and the instance that the VCD keeps
+VCD_CASE = "logic_noise"
+VCD_SCOPE = ["logic_bench", "core"]
+
+# both ends, the clamps and mid-scale, in LSB
+FIXED_INPUTS = [-600.0, -511.6, -511.2, -510.7, -0.6, -0.3, 0.3, 0.8,
+                509.9, 510.4, 510.6, 511.3, 511.9, 600.0]
+SPAN = 515.0
+FOCUS_WIDTH = 1.5
+TOGGLE_CHANCE = 0.35
+
+SETTINGS = ["seed", "conversions", "margin_lsb", "focus_step_lsb", "least_binary_errors"]
+SETTING = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+FIGURE = re.compile(r"^([a-z_]+) = (-?\d+)$")
+BENCH_FIGURES = ["failures", "checks", "conversions", "corrections_made", "binary_wrong"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(arguments, log, cwd):
+    result = subprocess.run([str(word) for word in arguments], cwd=cwd, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-30:])
+        raise BenchError(f"{pathlib.Path(str(arguments[0])).name} stopped with {result.returncode}:\n{tail}")
+    return result.stdout
+
+
+def build(folder):
+    binary = folder / "logic_bench"
+    vvp = folder / "reset_test.vvp"
+    shutil.rmtree(folder / "verilator", ignore_errors=True)
+    for old in (binary, vvp):
+        old.unlink(missing_ok=True)
+
+    run(["verilator", "--binary", "--timing", "-O2", "-j", "2", "--trace-vcd", *VERILATOR_LINT,
+         "--top-module", "logic_bench", "-Mdir", folder / "verilator", "-o", "../logic_bench",
+         HERE / "logic_bench.sv", MODEL, *DESIGN], folder / "verilator.log", folder)
+    run(["iverilog", "-g2012", "-o", vvp, "-s", "reset_test", HERE / "reset_test.sv", *DESIGN],
+        folder / "iverilog.log", folder)
+    for made in (binary, vvp):
+        if not made.is_file():
+            raise BenchError(f"the build made no {made}")
+    return binary, vvp
+
+
+def read_settings(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        match = SETTING.match(line.strip())
+        if match and match[1] in SETTINGS:
+            found[match[1]] = float(match[2])
+    missing = [name for name in SETTINGS if name not in found]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def inputs(settings):
+    """Inputs in LSB and the conversions in which tst_en toggles, from the case's seed."""
+    generator = random.Random(int(settings["seed"]))
+    count = int(settings["conversions"])
+    step = settings["focus_step_lsb"]
+    values = list(FIXED_INPUTS)
+    while len(values) < count:
+        if step > 0 and len(values) % 2:
+            # a binary code step: B goes from 64 k - 1 to 64 k at 64 k - 511 LSB
+            place = generator.randrange(1, int(1024 / step)) * step - 511.0
+            values.append(place + generator.uniform(-FOCUS_WIDTH, FOCUS_WIDTH))
+        else:
+            values.append(generator.uniform(-SPAN, SPAN))
+    toggles = [generator.random() < TOGGLE_CHANCE for _ in values]
+    return values[:count], toggles[:count]
+
+
+def convert(binary, folder, case, vcd=None):
+    name = case.stem
+    parameters = read_parameters(case)
+    settings = read_settings(case)
+    values, toggles = inputs(settings)
+    stimulus = folder / f"{name}_inputs.txt"
+    record = folder / f"{name}_record.txt"
+    stimulus.write_text("".join(f"{value:.6f} {int(toggle)}\n" for value, toggle in zip(values, toggles)))
+    record.unlink(missing_ok=True)
+
+    arguments = [binary, f"+inputs={stimulus}", f"+record={record}", f"+margin_lsb={settings['margin_lsb']}",
+                 f"+seed={int(settings['seed'])}"]
+    arguments += [f"+{key}={value:.12g}" for key, value in parameters.items()]
+    if vcd:
+        arguments.append(f"+vcd={vcd}")
+    output = run(arguments, folder / f"{name}.log", folder)
+
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match[1] in BENCH_FIGURES:
+            figures[match[1]] = int(match[2])
+        elif line.startswith("FAIL"):
+            print(f"{name}: {line}")
+    missing = [figure for figure in BENCH_FIGURES if figure not in figures]
+    if missing:
+        raise BenchError(f"{name}: the bench printed no {', '.join(missing)}")
+
+    rows = stream.read(record)
+    if len(rows) != len(values):
+        raise BenchError(f"{record} holds {len(rows)} conversions where {len(values)} were expected")
+    figures.update(stream.figures(rows))
+
+    # the stimulus itself: both clamps, frames present and absent, the MSB errors where asked for
+    codes = [code for _, code, _, _ in rows]
+    enabled = [tst_en for _, _, tst_en, _ in rows]
+    coverage = {
+        "no conversion clamped at 0": 0 in codes,
+        "no conversion clamped at 1023": 1023 in codes,
+        "tst_en never rose between eocs": any(b > a for a, b in zip(enabled, enabled[1:])),
+        "tst_en never fell between eocs": any(b < a for a, b in zip(enabled, enabled[1:])),
+        f"binary code wrong fewer than {int(settings['least_binary_errors'])} times":
+            figures["binary_wrong"] >= settings["least_binary_errors"],
+    }
+    for message, held in coverage.items():
+        figures["checks"] += 1
+        if not held:
+            figures["failures"] += 1
+            print(f"{name}: FAIL {message}")
+
+    print(f"{name}, a test condition and not a circuit figure: {figures['conversions']} conversions, {figures['frames']} frames, "
+          f"{figures['corrections_made']} corrected, binary code alone wrong in {figures['binary_wrong']}, "
+          f"{figures['failures']} failed of {figures['checks']} checks")
+    return figures
+
+
+def reset_test(vvp, folder):
+    output = run(["vvp", "-n", vvp], folder / "reset_test.log", folder)
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match[1] == "reset_unknown_outputs":
+            return int(match[2])
+    raise BenchError("the reset test printed no reset_unknown_outputs")
+
+
+def keep_scope(source, target, scope):
+    """Copies a VCD with the variables under scope alone."""
+    path = []
+    kept = set()
+    header = True
+    pending = None
+    with open(source) as lines, open(target, "w") as out:
+        for line in lines:
+            words = line.split()
+            if header:
+                if words[:1] == ["$scope"]:
+                    path.append(words[2])
+                    if path[:len(scope)] == scope[:len(path)]:
+                        out.write(line)
+                elif words[:1] == ["$upscope"]:
+                    if path[:len(scope)] == scope[:len(path)]:
+                        out.write(line)
+                    path.pop()
+                elif words[:1] == ["$var"]:
+                    if path[:len(scope)] == scope:
+                        kept.add(words[3])
+                        out.write(line)
+                else:
+                    out.write(line)
+                    header = words[:1] != ["$enddefinitions"]
+                continue
+            if not words:
+                continue
+            if line.startswith("#"):
+                pending = line
+                continue
+            if line.startswith("$"):
+                out.write(line)
+                continue
+            code = words[1] if line[0] in "brR" else line.strip()[1:]
+            if code in kept:
+                if pending:
+                    out.write(pending)
+                    pending = None
+                out.write(line)
+    if not kept:
+        raise BenchError(f"{source} has no variable under {'.'.join(scope)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--vcd", type=pathlib.Path,
+                        help=f"also write the switching of {'.'.join(VCD_SCOPE)} in the {VCD_CASE} case to this VCD")
+    options = parser.parse_args()
+
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not CASES:
+        raise BenchError("tests/cases holds no logic_*.txt")
+    if options.vcd and VCD_CASE not in [case.stem for case in CASES]:
+        raise BenchError(f"tests/cases holds no {VCD_CASE}.txt for the VCD")
+
+    binary, vvp = build(folder)
+
+    total = {}
+    for case in CASES:
+        raw = folder / "logic_bench_all.vcd" if options.vcd and case.stem == VCD_CASE else None
+        for name, value in convert(binary, folder, case, raw).items():
+            total[name] = total.get(name, 0) + value
+        if raw:
+            options.vcd.resolve().parent.mkdir(parents=True, exist_ok=True)
+            keep_scope(raw, options.vcd, VCD_SCOPE)
+            raw.unlink()
+            print(f"VCD of {'.'.join(VCD_SCOPE)} in {options.vcd}")
+
+    unknown = reset_test(vvp, folder)
+
+    for name in ("failures", "stream_mismatches", "subtracting_conversions"):
+        print(f"{name} = {total[name]}")
+    print(f"reset_unknown_outputs = {unknown}")
+    for name in ("conversions", "frames", "checks", "corrections_made"):
+        print(f"{name} = {total[name]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ModelError, RecordError, OSError) as error:
+        sys.exit(f"error: {error}")

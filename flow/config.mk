@@ -1,0 +1,38 @@
+flow_dir := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export DESIGN_NAME = sar_logic
+export DESIGN_NICKNAME = sar_logic
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(flow_dir)/../rtl/sar_logic.sv
+export SDC_FILE = $(flow_dir)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# the platform looks for a literal -period in the SDC, which takes it from a variable
+export ABC_CLOCK_PERIOD_IN_PS = 357140
+
+# the RTL instantiates the clock gate by name, so it survives the platform's dont_use on
+# sg13g2_lgcp_1; run_flow.py fails if the routed design has lost it
+
+# floorplan; the power ring needs a core of 100 um or more, 20 um inside the die
+export DIE_AREA = 0 0 160 160
+export CORE_AREA = 20 20 140 140
+export PLACE_DENSITY = 0.5
+
+# corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# clock tree; Liberty's fanout limit of 8 holds on the tree too, and at 100 um between buffers
+# the root drove all 16 leaf buffers
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 50
+
+# routing; decap cells break rule M1.b, so the rows are filled with fill cells alone
+export MAKE_TRACKS = $(flow_dir)/tracks.tcl
+export FASTROUTE_TCL = $(flow_dir)/fastroute.tcl
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL = 1
+export OR_SEED = 1
