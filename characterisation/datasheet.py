@@ -127,9 +127,12 @@ def row_table(table):
              "   * - row", "     - limit", "     - tt", "     - slow", "     - fast", "     - source"]
     for row in rows():
         measured = table.get(row["name"], {})
-        corners = [measured.get(corner) for corner in CORNERS]
         lines += [f"   * - {row['name']}: {row['about']}", f"     - {limit(row)}"]
-        lines += [f"     - {cell(value)}" + (", **unmet**" if missed(row, value) else "") for value in corners]
+        for corner in CORNERS:
+            samples = [value for where, value in measured.items() if where.startswith(f"{corner} sample ")]
+            value = max(samples, key=abs) if samples else measured.get(corner)
+            text = cell(value) + (", **unmet**" if missed(row, value) else "")
+            lines.append(f"     - {text}" + (f" (worst of {len(samples)} seeds)" if samples else ""))
         lines.append(f"     - {source(row)}")
     return "\n".join(lines)
 
@@ -274,16 +277,17 @@ def main(run_folder, run_name):
     if "logic_power_uw" not in logic:
         raise DatasheetError("the flow bench printed no logic_power_uw")
     analog = table["power"]["tt"]
-    enob = table["sndr"]["tt"] and (table["sndr"]["tt"] - 1.76) / 6.02
+    enob = (table["sndr"]["tt"] - 1.76) / 6.02
     total = analog + logic["logic_power_uw"]
     walden = total * 1e-6 / (2 ** enob * run.SAMPLE_RATE) * 1e15
+    walden_analog = analog * 1e-6 / (2 ** enob * run.SAMPLE_RATE) * 1e15
     model_figures = figures(bench_log(run_folder, "model", worst))
     text = template.format(
         run=run_name, date=datetime.date.today().isoformat(), worst=worst,
         rows=row_table(table),
         sndr_worst=table["sndr"][worst], sndr_tt=table["sndr"]["tt"], enob_tt=enob,
         sndr_plain=model_figures.get("sndr_without_correction_db", float("nan")),
-        analog_uw=analog, logic_uw=logic["logic_power_uw"], total_uw=total, walden_fj=walden,
+        analog_uw=analog, logic_uw=logic["logic_power_uw"], total_uw=total, walden_fj=walden, walden_analog_fj=walden_analog,
         dnl_max=np.max(np.abs(dnl)), inl_max=np.max(np.abs(inl)),
         spectrum_sndr=spectrum.sndr_db, spectrum_sfdr=spectrum.sfdr_db,
         tau_b8=nominal, tau_b7=parameters["tau_b7_ns"],

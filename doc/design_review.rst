@@ -34,7 +34,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - An SR latch in the comparator holds the decision through reset. The clock gate is the
        kit's cell, instantiated by name. cmp gets a minimum input delay of 0 in the flow.
      - Whole-converter benches on transistors (``dc_transfer``, ``sine``, ``offset``,
-       ``power``). The flow's hold slack comes with the flow, not built yet.
+       ``power``), and the flow's hold slack at fast with cmp at a minimum input delay of 0
+       (``flow``, 0.119 ns).
    * - R3
      - Planted faults on long rows and a 0.2 ns step would have taken CI past 30 minutes and a
        run past its time limit.
@@ -53,13 +54,14 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        ends.
      - serious
      - The model takes the DAC gain from a transistor run at its corner.
-     - Model and agreement, not built yet.
+     - ``model_agreement`` at every corner: the model, with the DAC gain of its corner's block
+       run, and the transistors convert the 21 DC inputs of ``dc_transfer`` to within 1 LSB.
    * - R6
      - tst_en rising mid-frame gave the tester a frame without its start.
      - minor
      - tst_en is sampled at eoc.
-     - ``make test-rtl`` toggles tst_en mid-frame both ways. The logic bench of the lock is not
-       built yet.
+     - The logic bench toggles tst_en mid-frame both ways, and its Python reassembly of the test
+       stream must give the corrected code of every framed conversion (``stream_reassembly``).
    * - R7
      - A static droop bench saw no voltage across the off switch and no comparator.
      - minor
@@ -76,7 +78,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - minor
      - MSB drivers settle to 0.7 LSB at slow.
      - ``settling`` at every corner, held at 0.7 LSB by the project's row (0.632 LSB at slow, see
-       V1). The model's settling and noise terms are not built yet.
+       V1). The model takes each step's time constant and the comparator's noise from block
+       runs at its corner, and its SNDR row holds at every corner.
    * - R10
      - A rule of every terminal pair below 1.32 V cannot hold for a bootstrapped switch, and the
        gate pull-down truly saw 2.3 V.
@@ -96,7 +99,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - The plan said an unsettled step can only read 0 where 1 was right; either error occurs.
      - minor
      - Wording. The -1 LSB offset recentres the window, so B is never high.
-     - ``make test-rtl`` injects settling errors of both signs; ``dc_transfer`` prints raw and
+     - The logic bench leaves the MSB steps short through the model; ``dc_transfer`` prints raw and
        corrected errors side by side.
    * - R13
      - An analog configuration that includes the locked models file stops with "kind is already
