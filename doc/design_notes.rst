@@ -238,7 +238,8 @@ Real-number model and its parameters
 ------------------------------------
 
 These notes come from the ``model`` and ``agreement`` benches and their block runs
-(``signoff sim``, one corner at a time, 2026-12-24).
+(``signoff sim``, one corner at a time, 2026-12-24), on the extracted comparator and the other
+blocks' schematics; the model's figures are the model's.
 
 Verilator stopped with an internal fault
    Symptom: Verilator 5.046 ended with "internal fault" on the first cut of
@@ -260,19 +261,37 @@ Loop variables lost in the offset search
    Fix: the state is made before the first transient.
 
 A fault that crashed instead of being caught
-   Symptom: with the b7a fall resistor ten times too long the block run stopped ("the b6 step of
+   Symptom: with the b7a fall resistor ten times too long the block run at tt stopped ("the b6 step of
    the ones conversion is 1.174 of its weight"), and a crash is no catch. Twice too long left the
-   SNDR at 55.7 dB at slow, inside the row. Cause: ten times leaves the b7 step unsettled through
+   model's SNDR at 55.7 dB at slow, inside the row (``signoff sim`` of ``model`` at slow on a
+   patched copy). Cause: ten times leaves the b7 step unsettled through
    the b6 step, which the run refuses as a wrong drive; twice leaves the b7 error near 8 LSB, but
    the effective time constant of the differential step only grows from 33 ns to 56 ns because
    the rising half is unchanged. Fix: the planted fault is three times too long (99 um), which
-   the run measures at 71 ns and the model turns into 47.9 dB at slow.
+   the block run at slow measures at 71 ns and the model turns into 47.9 dB (the same in the
+   fault's rerun inside the sign-off run of e9dd8e6).
+
+A cubic that missed the sampler at fast
+   Symptom: the first model took the sampler as a cubic fitted to its static transfer, which
+   missed the fast corner's block run by up to 0.38 mV (0.24 LSB), against 0.05 mV at tt and
+   slow. Cause: at fast the held error bends sharply between 0.64 V and 0.8 V differential
+   (+0.79 mV to -1.11 mV), which no cubic follows. Fix: the model interpolates the 11 measured
+   errors linearly. The SNDR at fast moved from 56.4 dB to 57.3 dB and the SFDR from 59.2 dB to
+   61.3 dB (``signoff sim`` of ``model`` at fast, then the same parameters with the table).
+
+Rounded measures
+   Symptom: the difference of two measured levels of about 0.6 V resolved only some microvolts,
+   the size of the small steps' errors. Cause: ``meas`` rounds its results to about six digits.
+   Fix: the decks measure each error as a deviation from the settled value, or from the input,
+   inside ngspice, and print that.
 
 Logic and flow
 --------------
 
+These notes come from runs of ``flow/run_flow.py`` on 2026-12-24, on the routed logic.
+
 Clock tree over the fanout limit
-   Symptom: the clock root drove 16 leaf buffers, twice the Liberty fanout limit of 8. Cause: with a
+   Symptom: in an early run the clock root drove 16 leaf buffers, twice the Liberty fanout limit of 8. Cause: with a
    buffer distance of 100 um the tree had no level between its root and the leaves of this
    160 um block. Fix: ``CTS_BUF_DISTANCE = 50``.
 

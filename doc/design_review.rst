@@ -35,7 +35,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        kit's cell, instantiated by name. cmp gets a minimum input delay of 0 in the flow.
      - Whole-converter benches on transistors (``dc_transfer``, ``sine``, ``offset``,
        ``power``), and the flow's hold slack at fast with cmp at a minimum input delay of 0
-       (``flow``, 0.119 ns).
+       (``flow``, 0.119 ns on the routed logic, in the sign-off run inside ``.ci/run`` on a clean
+       clone of e9dd8e6, 2026-12-24).
    * - R3
      - Planted faults on long rows and a 0.2 ns step would have taken CI past 30 minutes and a
        run past its time limit.
@@ -55,13 +56,16 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - serious
      - The model takes the DAC gain from a transistor run at its corner.
      - ``model_agreement`` at every corner: the model, with the DAC gain of its corner's block
-       run, and the transistors convert the 21 DC inputs of ``dc_transfer`` to within 1 LSB.
+       run, and the transistors convert the 21 DC inputs of ``dc_transfer`` to within 1 LSB (1, 0
+       and 1 LSB at tt, slow and fast, model against transistors with the comparator extracted
+       and the other blocks schematic, same sign-off run of e9dd8e6).
    * - R6
      - tst_en rising mid-frame gave the tester a frame without its start.
      - minor
      - tst_en is sampled at eoc.
      - The logic bench toggles tst_en mid-frame both ways, and its Python reassembly of the test
-       stream must give the corrected code of every framed conversion (``stream_reassembly``).
+       stream must give the corrected code of every framed conversion (``stream_reassembly``, 0
+       mismatches over 984 frames, logic with the model, same sign-off run of e9dd8e6).
    * - R7
      - A static droop bench saw no voltage across the off switch and no comparator.
      - minor
@@ -79,7 +83,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - MSB drivers settle to 0.7 LSB at slow.
      - ``settling`` at every corner, held at 0.7 LSB by the project's row (0.632 LSB at slow, see
        V1). The model takes each step's time constant and the comparator's noise from block
-       runs at its corner, and its SNDR row holds at every corner.
+       runs at its corner, and its SNDR row holds at every corner (59.1, 59.9 and 57.3 dB at tt,
+       slow and fast, model, same sign-off run of e9dd8e6).
    * - R10
      - A rule of every terminal pair below 1.32 V cannot hold for a bootstrapped switch, and the
        gate pull-down truly saw 2.3 V.

@@ -20,6 +20,7 @@ vinp source_p 0 {cm + side}
 vinn source_n 0 {cm - side}
 rinp source_p inp 1k
 rinn source_n inn 1k
+* top plates, 2 pF each (36.46 um square)
 xcinp inp 0 cap_cmim w=36.46u l=36.46u
 xcinn inn 0 cap_cmim w=36.46u l=36.46u
 xdut inp inn clk outp outn vsup 0 comparator

@@ -24,6 +24,7 @@ vinp source_p 0 {cm + difference / 2}
 vinn source_n 0 {cm - difference / 2}
 rinp source_p inp 1k
 rinn source_n inn 1k
+* top plates, 2 pF each (36.46 um square)
 xcinp inp 0 cap_cmim w=36.46u l=36.46u
 xcinn inn 0 cap_cmim w=36.46u l=36.46u
 

@@ -55,6 +55,7 @@ vinn source_n 0 pwl(0 {cm - d1 / 2}
 + {tswitch + 8 * tclk} {cm - d8 / 2} {tswitch + 8 * tclk + 1n} {cm - d9 / 2})
 rinp source_p inp 1k
 rinn source_n inn 1k
+* top plates, 2 pF each (36.46 um square)
 xcinp inp 0 cap_cmim w=36.46u l=36.46u
 xcinn inn 0 cap_cmim w=36.46u l=36.46u
 

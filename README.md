@@ -58,7 +58,9 @@ other blocks' schematics), never a typed-in constant:
 | comparator | decides on the top plates at mid-integration, less its offset, plus Gaussian noise; the decision time is d1 + r ln(1 mV / overdrive), and a decision that is not ready when the comparator resets leaves the SR latch as it was | offset by bisection, noise from .noise, integration time, delay at 1 mV and regeneration slope over 0.1 mV to 100 mV |
 
 The effective time constants of the small steps (b5 to b0) are set by a drift of a few microvolts
-of the held top plates, not by their drivers, and leave at most about 0.003 LSB at the decision.
+of the held top plates, not by their drivers, and leave at most about 0.003 LSB at the decision
+(4.6 uV at tt in the block runs of the sign-off run of e9dd8e6, schematic drivers and CDAC with
+the extracted comparator as load).
 The sampler's transfer is static, so the distortion of the sampling instant at high input
 frequency is not in the model.
 
@@ -148,12 +150,13 @@ the correction has no work there (0 corrections at tt; 1 at fast, at the input j
 one where the binary code itself steps up), and the row that asks for corrections runs at slow alone.
 
 The model's SNDR is lowest at fast, where the sampler's static transfer bends near the ends of
-the range (its held error turns from +0.79 mV at 0.64 V to -1.11 mV at 0.8 V differential), and
+the range (its held error turns from +0.79 mV at 0.64 V to -1.11 mV at 0.8 V differential in the
+fast block run of the same sign-off run, schematic bootstraps and CDAC), and
 the same bend makes the third harmonic that leaves the stretch SFDR row unmet at tt and fast. The
 model runs each corner's sine with the correction on, and again reads B + 1 from the same test
 stream; the correction adds up to 0.4 dB at slow, where the MSB steps are left short. Every
 planted fault is caught in the same run: `slow_msb_fall` by settling_error, `slow_b7_fall` by the
-model's SNDR (47.9 dB at slow), `stream_e0_from_raw` by stream_reassembly, and in the
+model's SNDR (47.9 dB at slow in the fault's rerun of the model bench), `stream_e0_from_raw` by stream_reassembly, and in the
 comparator's configuration `latch_nmos_length` by LVS. `doc/datasheet.rst` is generated from this
 run and the model (`make datasheet`).
 
