@@ -104,8 +104,10 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - The plan said an unsettled step can only read 0 where 1 was right; either error occurs.
      - minor
      - Wording. The -1 LSB offset recentres the window, so B is never high.
-     - The logic bench leaves the MSB steps short through the model; ``dc_transfer`` prints raw and
-       corrected errors side by side.
+     - The logic bench's ``logic_msb_short`` and ``logic_all_short`` cases leave the MSB steps
+       short through the model, and its self-checks and ``correction_adds_only`` find 0 failures
+       (logic with the model, sign-off run of e9dd8e6); ``dc_transfer`` prints raw and corrected
+       errors side by side.
    * - R13
      - An analog configuration that includes the locked models file stops with "kind is already
        set".
