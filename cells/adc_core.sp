@@ -13,16 +13,16 @@ xswitchp vinp topp b6ap smp vdda vss bootstrap
 xswitchn vinn topn b6an smp vdda vss bootstrap
 
 * p side
-xdacp topp b8ap b8bp b7ap b7bp b6ap b6bp b5ap b5bp b4ap b4bp b3ap b3bp b2ap b2bp b1ap b1bp b0p bdp cdac
+xdacp topp b8ap b8bp b7ap b7bp b6ap b6bp b5ap b5bp b4ap b4bp b3ap b3bp b2ap b2bp b1ap b1bp b0p bdp vss cdac
 xdriverp dp17 dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + b8ap b8bp b7ap b7bp b6ap b6bp b5ap b5bp b4ap b4bp b3ap b3bp b2ap b2bp b1ap b1bp b0p bdp
-+ hold vref vss cdac_driver
++ hold vref vdda vss cdac_driver
 
 * n side
-xdacn topn b8an b8bn b7an b7bn b6an b6bn b5an b5bn b4an b4bn b3an b3bn b2an b2bn b1an b1bn b0n bdn cdac
+xdacn topn b8an b8bn b7an b7bn b6an b6bn b5an b5bn b4an b4bn b3an b3bn b2an b2bn b1an b1bn b0n bdn vss cdac
 xdrivern dn17 dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + b8an b8bn b7an b7bn b6an b6bn b5an b5bn b4an b4bn b3an b3bn b2an b2bn b1an b1bn b0n bdn
-+ hold vref vss cdac_driver
++ hold vref vdda vss cdac_driver
 
 xcomparator topp topn cmpclk outp outn vdda vss comparator
 

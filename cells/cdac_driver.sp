@@ -1,7 +1,7 @@
 * cdac bottom-plate drivers, one side
 .subckt cdac_driver in17 in16 in15 in14 in13 in12 in11 in10 in9 in8 in7 in6 in5 in4 in3 in2 in1 in0
 + out17 out16 out15 out14 out13 out12 out11 out10 out9 out8 out7 out6 out5 out4 out3 out2 out1 out0
-+ en vref vss
++ en vref vdd vss
 
 * Every plate is held at vref and at vss through the same on-resistance, about 3 kohm at tt: a
 * 1.3u pmos at 0.8 V of vsg against a 0.15u nmos at 1.2 V of vgs. The comparator's clock edge
@@ -38,8 +38,9 @@ xmq13 pmid13 in13 vref vref sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3
 xmn13 out13 en nmid13 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmo13 nmid13 in13 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* enable complement, on vref so that it shuts the pmos fully
-xmpe enb en vref vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, two gate loads
+* enable complement on vdd. At vref the pmos stays on for a plate above 0.8 V, and the
+* held plate drifts while the top plates are already floating
+xmpe enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, two gate loads
 xmne enb en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, two gate loads
 
 * b6b to b1 halves, b0 and the dummy

@@ -6,13 +6,13 @@
 
 * b0 alone, every other plate and the top at ac ground
 vunit unit_bottom 0 dc 0 ac 1
-xunit 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 unit_bottom 0 cdac
+xunit 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 unit_bottom 0 0 cdac
 
 * every bottom plate together
 varray array_bottom 0 dc 0 ac 1
 xarray 0 array_bottom array_bottom array_bottom array_bottom array_bottom array_bottom array_bottom
 + array_bottom array_bottom array_bottom array_bottom array_bottom array_bottom array_bottom array_bottom
-+ array_bottom array_bottom array_bottom cdac
++ array_bottom array_bottom array_bottom 0 cdac
 
 .control
 set num_threads=1
