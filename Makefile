@@ -27,19 +27,25 @@ cdac: $(ROOT)/cells/cdac.sp
 $(ROOT)/cells/cdac.sp: $(ROOT)/cells/cdac.py
 	python3 $<
 
-# the comparator's GDS and picture; klayout finds the kit's pcells through KLAYOUT_PATH
-LAYOUT_GDS := $(BUILD)/gds/comparator.gds
+# drawn cells: layout/CELL.py writes build/gds/CELL.gds and its picture in doc/; klayout finds
+# the kit's pcells through KLAYOUT_PATH
+LAYOUT_CELLS := comparator
+LAYOUT_GDS := $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/gds/$(cell).gds)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): $(ROOT)/layout/comparator.py
+# one cell alone, for example make -B layout-comparator
+layout-%: $(BUILD)/gds/%.gds
+	@true
+
+$(BUILD)/gds/%.gds: $(ROOT)/layout/%.py
 	rm -f $@
-	cd $(ROOT) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py
+	cd $(ROOT) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py
 	@test -f $@ || (echo "klayout made no $@"; false)
 
 # LU.b and the wide-line spacing rules, measured by the project's own script
 layout-rules: $(LAYOUT_GDS)
-	python3 $(ROOT)/layout/rules.py $(LAYOUT_GDS) comparator
+	for cell in $(LAYOUT_CELLS); do python3 $(ROOT)/layout/rules.py $(BUILD)/gds/$$cell.gds $$cell || exit 1; done
 
 test-python:
 	cd $(ROOT) && python3 -m pytest -q tests
