@@ -25,7 +25,7 @@ vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n {tclk / 2 - 1n} {tclk})
 rclock clock_source clock_pad 50
 xclock clk clock_pad vddd 0 sg13g2_buf_1
 
-* reset is released halfway through the first clock low phase
+* reset is released halfway through the first clock high phase
 vreset reset 0 pwl(0 0 {tedge + tclk / 4} 0 {tedge + tclk / 4 + 1n} {vdd})
 vtest test 0 {vdd}
 

@@ -3,7 +3,6 @@
 module adc_model (
     input  real         vin,
     input  logic        smp,
-    input  logic        hold,
     input  logic        cmp_clk,
     input  logic [17:0] dac_p,
     input  logic [17:0] dac_n,
@@ -19,7 +18,7 @@ module adc_model (
   // block figures of the corner, from the parameter run
   real vref_v;
   real temperature_c;
-  real unit_cap_ff;
+  real group_cap_ff [Lines];
   real unit_cap_sigma_pct;
   real top_parasitic_ff;
   real tau_ns [Lines];
@@ -48,6 +47,11 @@ module adc_model (
     if (line == 0) return "bd";
     if (line == 1) return "b0";
     return $sformatf("b%0d", line / 2);
+  endfunction
+
+  function automatic string group_name(input int line);
+    if (line < 2) return line_name(line);
+    return {line_name(line), (line % 2 == 1) ? "a" : "b"};
   endfunction
 
   // three fixed-seed streams, so that the mismatch draw does not move with the number of decisions
@@ -85,7 +89,6 @@ module adc_model (
   initial begin
     vref_v                     = required("vref_v");
     temperature_c              = required("temperature_c");
-    unit_cap_ff                = required("unit_cap_ff");
     unit_cap_sigma_pct         = required("unit_cap_sigma_pct");
     top_parasitic_ff           = required("top_parasitic_ff");
     comparator_offset_mv       = required("comparator_offset_mv");
@@ -98,6 +101,7 @@ module adc_model (
     for (int point = 0; point < SamplerPoints; point++)
       sampler_error_mv[point] = required($sformatf("sampler_error_mv_%0d", point));
     for (int line = 0; line < Lines; line++) tau_ns[line] = required({"tau_", line_name(line), "_ns"});
+    for (int line = 0; line < Lines; line++) group_cap_ff[line] = required({"cap_", group_name(line), "_ff"});
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
 
     for (int stream = 0; stream < 3; stream++)
@@ -109,8 +113,8 @@ module adc_model (
       cap_p[line] = 0.0;
       cap_n[line] = 0.0;
       for (int unit = 0; unit < units(line); unit++) begin
-        cap_p[line] += unit_cap_ff * (1.0 + 0.01 * unit_cap_sigma_pct * gaussian(Mismatch));
-        cap_n[line] += unit_cap_ff * (1.0 + 0.01 * unit_cap_sigma_pct * gaussian(Mismatch));
+        cap_p[line] += group_cap_ff[line] / units(line) * (1.0 + 0.01 * unit_cap_sigma_pct * gaussian(Mismatch));
+        cap_n[line] += group_cap_ff[line] / units(line) * (1.0 + 0.01 * unit_cap_sigma_pct * gaussian(Mismatch));
       end
       total_p += cap_p[line];
       total_n += cap_n[line];
@@ -135,28 +139,27 @@ module adc_model (
   // a line that has never switched sits at vref, as a driver input of 0 puts it
   logic [17:0] last_p = '0;
   logic [17:0] last_n = '0;
-  logic        last_hold = 1'b0;
 
-  always @(dac_p or dac_n or hold) begin
+  always @(dac_p or dac_n) begin
     for (int line = 0; line < Lines; line++) begin
-      if (dac_p[line] !== last_p[line] || (line == InputSampled && hold !== last_hold)) begin
+      if (dac_p[line] !== last_p[line]) begin
         start_p[line]  = plate(start_p[line], target_p[line], since_p[line], line, $realtime);
         target_p[line] = level(dac_p[line]);
         since_p[line]  = $realtime;
       end
-      if (dac_n[line] !== last_n[line] || (line == InputSampled && hold !== last_hold)) begin
+      if (dac_n[line] !== last_n[line]) begin
         start_n[line]  = plate(start_n[line], target_n[line], since_n[line], line, $realtime);
         target_n[line] = level(dac_n[line]);
         since_n[line]  = $realtime;
       end
     end
-    last_p    = dac_p;
-    last_n    = dac_n;
-    last_hold = hold;
+    last_p = dac_p;
+    last_n = dac_n;
   end
 
-  // held error of the sampler's static transfer, linear between the block run's inputs and
-  // carried on along the end segments
+  // held difference less the input, read where the first decision starts after the hold has put
+  // the b6a plates back at vref; linear between the block run's inputs and carried on along the
+  // end segments
   function automatic real sampler_error(input real differential);
     real position;
     int  index;
@@ -168,7 +171,8 @@ module adc_model (
                    * (sampler_error_mv[index + 1] - sampler_error_mv[index]));
   endfunction
 
-  // sampling: distortion, then kT/C on each top plate
+  // sampling: the held transfer, then kT/C on each top plate. The b6a plates' return to vref is
+  // part of the block run's transfer, so the model starts them at vref and never applies it again.
   real held_p;
   real held_n;
   real sampled_p [Lines];
@@ -188,12 +192,12 @@ module adc_model (
       sampled_p[line] = plate(start_p[line], target_p[line], since_p[line], line, $realtime);
       sampled_n[line] = plate(start_n[line], target_n[line], since_n[line], line, $realtime);
     end
-    sampled_p[InputSampled] = CommonMode + differential / 2.0;
-    sampled_n[InputSampled] = CommonMode - differential / 2.0;
-    start_p[InputSampled] = sampled_p[InputSampled];
-    start_n[InputSampled] = sampled_n[InputSampled];
-    target_p[InputSampled] = sampled_p[InputSampled];
-    target_n[InputSampled] = sampled_n[InputSampled];
+    sampled_p[InputSampled] = vref_v;
+    sampled_n[InputSampled] = vref_v;
+    start_p[InputSampled] = vref_v;
+    start_n[InputSampled] = vref_v;
+    target_p[InputSampled] = vref_v;
+    target_n[InputSampled] = vref_v;
   end
 
   // top plates by charge conservation from the sampling instant

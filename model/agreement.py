@@ -66,7 +66,9 @@ def transistors(folder):
 
 def main():
     folder = run.parameter_folder()
-    parameters = block_parameters(folder)
+    # the transistors at a corner carry no mismatch, so the model takes the group capacitances
+    # of the same netlist and draws no unit of its own
+    parameters = dict(block_parameters(folder), unit_cap_sigma_pct=0.0)
     inputs, measured = transistors(folder)
     _, modelled, _ = run.convert(parameters, folder, "levels", POINTS, levels=inputs)
 

@@ -25,7 +25,6 @@ module model_bench;
   adc_model analog (
       .vin    (vin),
       .smp    (smp),
-      .hold   (hold),
       .cmp_clk(cmp_clk),
       .dac_p  (dac_p),
       .dac_n  (dac_n),

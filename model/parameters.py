@@ -21,6 +21,7 @@ SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 RESOLUTION = 1e-6
 
 UNITS = 512
+GROUPS = [f"b{bit}{half}" for bit in range(8, 0, -1) for half in "ab"] + ["b0", "bd"]
 STEPS = {"b8": 256, "b7": 128, "b6": 64, "b5": 32, "b4": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "bd": 1}
 OVERDRIVES = {"100": 100e-3, "10": 10e-3, "1": 1e-3, "0p1": 0.1e-3}
 SAMPLER_POINTS = 11
@@ -29,7 +30,8 @@ SAMPLER_STEP = 0.16
 MISMATCH_UNITS = 64
 
 NAMES = [
-    "vref_v", "temperature_c", "unit_cap_ff", "array_cap_ff", "unit_cap_sigma_pct", "dac_gain", "top_parasitic_ff",
+    "vref_v", "temperature_c", *[f"cap_{group}_ff" for group in GROUPS], "array_cap_ff", "unit_cap_sigma_pct",
+    "dac_gain", "top_parasitic_ff",
     *[f"tau_{step}_ns" for step in STEPS],
     "comparator_offset_mv", "comparator_noise_mv", "comparator_integration_ns", "comparator_delay_ns",
     "comparator_regeneration_ns", "sampler_offset_mv", "sampler_gain", "sampler_c2_per_v", "sampler_c3_per_v2",
@@ -168,9 +170,19 @@ def sampler_fit(inputs, held):
 # blocks
 
 def capacitances(corner):
-    figures = corner.run("capacitance", ["unit_cap_ff", "array_cap_ff"])
-    if figures["unit_cap_ff"] <= 0 or figures["array_cap_ff"] <= 0:
-        raise SimulationError("capacitance.sp: a capacitance is not positive")
+    """Each group's capacitance into the top plate, on the netlist of the corner (extracted once drawn)."""
+    arrays = []
+    for group in GROUPS:
+        plates = " ".join(f"drive_{group}" if other == group else "0" for other in GROUPS)
+        arrays += [f"vdrive_{group} drive_{group} 0 dc 0 ac 1", f"vtop_{group} top_{group} 0 dc 0 ac 0",
+                   f"xarray_{group} top_{group} {plates} 0 cdac"]
+    names = [f"cap_{group}_ff" for group in GROUPS]
+    prints = [f"let {name} = real(imag(i(vtop_{group})) / omega * 1e15)\nprint {name}"
+              for name, group in zip(names, GROUPS)]
+    figures = corner.run("capacitance", names, ARRAYS="\n".join(arrays), PRINTS="\n".join(prints))
+    if any(figures[name] <= 0 for name in names):
+        raise SimulationError("capacitance.sp: a group's capacitance is not positive")
+    figures["array_cap_ff"] = sum(figures[name] for name in names)
     return figures
 
 
@@ -233,7 +245,12 @@ def unit_sigma(corner):
                    f"for a {width} um x {length} um unit")
 
 
-def settling(corner, array_cap_ff):
+def settling(corner, capacitance):
+    """Each step's time constant, and the top-plate parasitic from the settled b8 step.
+
+    A b8 step moves the held difference by vref (C_b8a + C_b8b) / (Ctot + Cp), where the group
+    capacitances are those into the top plate, so Cp is what the settled step leaves over Ctot.
+    """
     names = ["interval"] + [f"{conversion}_{step}_{part}" for conversion in ("ones", "zeros")
                             for step in STEPS for part in ("size", "error")]
     figures = corner.run("settling", names)
@@ -248,9 +265,11 @@ def settling(corner, array_cap_ff):
                 raise SimulationError(f"settling.sp: the {step} step of the {conversion} conversion is {share:.3f} of its weight")
 
     results, notes = {}, []
-    gain = np.mean([abs(figures[f"{conversion}_b8_size"]) for conversion in ("ones", "zeros")]) / (STEPS["b8"] * ideal_lsb)
-    results["dac_gain"] = float(gain)
-    results["top_parasitic_ff"] = array_cap_ff * (1 / gain - 1)
+    array = capacitance["array_cap_ff"]
+    msb = capacitance["cap_b8a_ff"] + capacitance["cap_b8b_ff"]
+    settled = np.mean([abs(figures[f"{conversion}_b8_size"]) for conversion in ("ones", "zeros")])
+    results["top_parasitic_ff"] = corner.vref * msb / settled - array
+    results["dac_gain"] = array / (array + results["top_parasitic_ff"])
     for step in STEPS:
         taus = []
         for conversion in ("ones", "zeros"):
@@ -306,11 +325,12 @@ def sampler(corner):
 
 def parameters(corner):
     results = {"vref_v": corner.vref, "temperature_c": corner.temperature}
-    results.update(capacitances(corner))
+    capacitance = capacitances(corner)
+    results.update(capacitance)
     results["unit_cap_sigma_pct"], how = unit_sigma(corner)
     notes = [f"note: unit_cap_sigma_pct {how}"]
     results.update(comparator(corner))
-    found, settling_notes = settling(corner, results["array_cap_ff"])
+    found, settling_notes = settling(corner, capacitance)
     results.update(found)
     notes += settling_notes
     found, sampler_note = sampler(corner)

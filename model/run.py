@@ -18,8 +18,9 @@ SAMPLE_RATE = 2.8e6 / 14
 FULL_SCALE_PEAK = 0.8
 
 LINES = ["b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd"]
+GROUPS = [f"b{bit}{half}" for bit in range(8, 0, -1) for half in "ab"] + ["b0", "bd"]
 PARAMETERS = [
-    "vref_v", "temperature_c", "unit_cap_ff", "unit_cap_sigma_pct", "top_parasitic_ff",
+    "vref_v", "temperature_c", *[f"cap_{group}_ff" for group in GROUPS], "unit_cap_sigma_pct", "top_parasitic_ff",
     "comparator_offset_mv", "comparator_noise_mv", "comparator_integration_ns",
     "comparator_delay_ns", "comparator_regeneration_ns",
     "sampler_first_v", "sampler_step_v",

@@ -83,6 +83,9 @@ class CannedCorner:
         return {name: self.figures[deck][name] for name in names}
 
 
+IDEAL_ARRAY = {"array_cap_ff": 2048.0, "cap_b8a_ff": 512.0, "cap_b8b_ff": 512.0}
+
+
 def settling_figures(slow_conversion):
     """Steps of the ideal size, every tau 20 ns but b8 at 30 ns in one conversion."""
     figures = {"interval": INTERVAL}
@@ -97,7 +100,7 @@ def settling_figures(slow_conversion):
 
 @pytest.mark.parametrize("slow_conversion", ["ones", "zeros"])
 def test_settling_takes_the_slower_conversion(slow_conversion):
-    results, notes = parameters.settling(CannedCorner(settling_figures(slow_conversion)), 2048.0)
+    results, notes = parameters.settling(CannedCorner(settling_figures(slow_conversion)), IDEAL_ARRAY)
     assert results["tau_b8_ns"] == pytest.approx(30)
     assert results["tau_b7_ns"] == pytest.approx(20)
     assert results["dac_gain"] == pytest.approx(0.98)
@@ -109,7 +112,7 @@ def test_settling_rejects_a_step_of_the_wrong_weight():
     figures = settling_figures("ones")
     figures["settling"]["zeros_b6_size"] *= 2
     with pytest.raises(SimulationError):
-        parameters.settling(CannedCorner(figures), 2048.0)
+        parameters.settling(CannedCorner(figures), IDEAL_ARRAY)
 
 
 @pytest.mark.parametrize("late", ["positive", "negative"])
@@ -169,3 +172,13 @@ def test_mismatch_is_seen_in_the_header():
     plain = ".lib /kit/models/cornerCAP.lib cap_wcs\n.option seed=1\n"
     assert not parameters.mismatch_active(plain)
     assert parameters.mismatch_active(plain.replace("cap_wcs", "cap_wcs_mismatch"))
+
+
+def test_top_parasitic_takes_the_drawn_msb_groups():
+    caps = {"array_cap_ff": 2060.0, "cap_b8a_ff": 520.0, "cap_b8b_ff": 508.0}
+    figures = settling_figures("ones")
+    for conversion in ("ones", "zeros"):
+        figures["settling"][f"{conversion}_b8_size"] = 0.8 * 1028.0 / (2060.0 + 50.0)
+    results, _ = parameters.settling(CannedCorner(figures), caps)
+    assert results["top_parasitic_ff"] == pytest.approx(50.0)
+    assert results["dac_gain"] == pytest.approx(2060.0 / 2110.0)

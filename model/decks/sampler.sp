@@ -11,8 +11,9 @@
 .param difference = 0
 .param trise = 10n
 .param tfall = {trise + tclk}
-.param tstop = {tfall + 25n}
-.csparam tfall = {tfall}
+.param thold = {tfall + tclk / 2}
+.param tstop = {thold + tclk / 2 + 5n}
+.csparam tclk = {tclk}
 .csparam tstop = {tstop}
 .csparam half = {vdd / 2}
 
@@ -28,11 +29,14 @@ vinn inn_source 0 {cm - difference / 2}
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
-* one track phase of a clock period, as the logic gives it; hold stays low, so b6a follows the input
+* one track phase of a clock period, then hold at the next rising edge, as the logic gives them;
+* b6a follows the input until hold returns it to vref
 vsmp smp_source 0 pwl(0 0 {trise} 0 {trise + 1n} {vdd} {tfall} {vdd} {tfall + 1n} 0)
 rsmp smp_source smp_pad 50
 xsmp smp smp_pad vddd 0 sg13g2_buf_1
-xhold hold low vddd 0 sg13g2_buf_1
+vhold hold_source 0 pwl(0 0 {thold} 0 {thold + 1n} {vdd})
+rhold hold_source hold_pad 50
+xhold hold hold_pad vddd 0 sg13g2_buf_1
 xcmpclk cmpclk low vddd 0 sg13g2_buf_1
 xlow low vddd 0 sg13g2_tielo
 
@@ -92,7 +96,7 @@ xloadn outn_b outn vddd 0 sg13g2_inv_1
 .control
 set num_threads=1
 set numdgt=12
-save smp vinp vinn xcore.topp xcore.topn
+save smp hold inp_source inn_source xcore.topp xcore.topn
 
 let failures = 0
 let index = 0
@@ -102,15 +106,21 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10
   reset
   tran 1n $&tstop 0 1n
   let tsmp = -1
+  let thold = -1
   meas tran tsmp when v(smp)=$&half fall=1
-  let tread = tsmp + 20n
+  meas tran thold when v(hold)=$&half rise=1
+  * the input is the source's, since the pins carry the switch's kick at the sampling edge; the
+  * held difference is read where the first decision starts
+  let tread = thold + tclk / 2 - 2n
   let deviation = 1e3
   let input = 1e3
-  let input_wave = v(vinp) - v(vinn)
-  let deviation_wave = v(xcore.topp) - v(xcore.topn) - input_wave
-  meas tran deviation find deviation_wave at=$&tread
-  meas tran input find input_wave at=$&tread
-  if tsmp < 0 | deviation ge 1e3 | input ge 1e3
+  let held = 1e3
+  let input_wave = v(inp_source) - v(inn_source)
+  let held_wave = v(xcore.topp) - v(xcore.topn)
+  meas tran input find input_wave at=$&tsmp
+  meas tran held find held_wave at=$&tread
+  let deviation = held - input
+  if tsmp < 0 | thold < tsmp | input ge 1e3 | held ge 1e3
     echo error: point $point was not measured
     let failures = failures + 1
   end
