@@ -29,7 +29,7 @@ $(ROOT)/cells/cdac.sp: $(ROOT)/cells/cdac.py
 
 # drawn cells: layout/CELL.py writes build/gds/CELL.gds and its picture in doc/; klayout finds
 # the kit's pcells through KLAYOUT_PATH
-LAYOUT_CELLS := comparator
+LAYOUT_CELLS := comparator cdac_driver
 LAYOUT_GDS := $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/gds/$(cell).gds)
 
 layout: $(LAYOUT_GDS)
@@ -42,6 +42,9 @@ $(BUILD)/gds/%.gds: $(ROOT)/layout/%.py
 	rm -f $@
 	cd $(ROOT) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py
 	@test -f $@ || (echo "klayout made no $@"; false)
+
+# the driver script reads the rhigh sizes from the schematic
+$(BUILD)/gds/cdac_driver.gds: $(ROOT)/cells/cdac_driver.sp
 
 # LU.b and the wide-line spacing rules, measured by the project's own script
 layout-rules: $(LAYOUT_GDS)
