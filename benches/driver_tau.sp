@@ -22,7 +22,8 @@ venable en 0 {vdd}
 
 * driver inputs through kit inverters, each source the complement of its driver input
 * b8a goes back to vref before b8b rises: a plate that has fallen is held only through its
-* resistor, and its kick back would slow the rise in a state that no conversion reaches
+* resistor, and its kick back would cancel part of the rise's error in a state that no
+* conversion reaches
 vb8a b8a_source 0 pwl(0 {vdd} {tfall} {vdd} {tfall + edge} 0 {treturn} 0 {treturn + edge} {vdd})
 vb8b b8b_source 0 pwl(0 0 {trise} 0 {trise + edge} {vdd})
 * the other lines at their sampling level: a halves, b0 and the dummy at vref, b halves at vss
