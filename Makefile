@@ -29,7 +29,7 @@ $(ROOT)/cells/cdac.sp: $(ROOT)/cells/cdac.py
 
 # drawn cells: layout/CELL.py writes build/gds/CELL.gds and its picture in doc/; klayout finds
 # the kit's pcells through KLAYOUT_PATH
-LAYOUT_CELLS := comparator
+LAYOUT_CELLS := comparator cdac
 LAYOUT_GDS := $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/gds/$(cell).gds)
 
 layout: $(LAYOUT_GDS)
