@@ -1,4 +1,4 @@
-* cdac driver: b8a fall and b8b rise into the b8 group's load, error and time constant at the next decision
+* cdac driver: b8 and b7 steps into their groups' loads, error and time constant at the next decision
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -12,7 +12,9 @@
 .param tfall = 20n
 .param treturn = {tfall + tclk}
 .param trise = {tfall + 2 * tclk}
-.param tstop = {trise + tclk}
+.param tfall7 = {tfall + 4 * tclk}
+.param trise7 = {tfall + 6 * tclk}
+.param tstop = {trise7 + tclk}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -21,19 +23,23 @@ vreference vref 0 {vref}
 venable en 0 {vdd}
 
 * driver inputs through kit inverters, each source the complement of its driver input
-* b8a goes back to vref before b8b rises: a plate that has fallen is held only through its
-* resistor, and its kick back would cancel part of the rise's error in a state that no
-* conversion reaches
+* the b7 steps are printed for reference only: in a conversion they start with a fallen b8 plate
+* held through its resistor, whose recovery from the kick leaves b7 shorter than here
+* each plate goes back to its sampling level a period after its step, before the next step: a
+* plate that has fallen is held only through its resistor, and its kick back would cancel part
+* of the next step's error in a state that no conversion reaches
 vb8a b8a_source 0 pwl(0 {vdd} {tfall} {vdd} {tfall + edge} 0 {treturn} 0 {treturn + edge} {vdd})
-vb8b b8b_source 0 pwl(0 0 {trise} 0 {trise + edge} {vdd})
+vb8b b8b_source 0 pwl(0 0 {trise} 0 {trise + edge} {vdd} {trise + tclk} {vdd} {trise + tclk + edge} 0)
+vb7a b7a_source 0 pwl(0 {vdd} {tfall7} {vdd} {tfall7 + edge} 0 {tfall7 + tclk} 0 {tfall7 + tclk + edge} {vdd})
+vb7b b7b_source 0 pwl(0 0 {trise7} 0 {trise7 + edge} {vdd})
 * the other lines at their sampling level: a halves, b0 and the dummy at vref, b halves at vss
 vat_vref at_vref 0 {vdd}
 vat_vss at_vss 0 0
 
 xd17 d17 b8a_source vdd 0 sg13g2_inv_1
 xd16 d16 b8b_source vdd 0 sg13g2_inv_1
-xd15 d15 at_vref vdd 0 sg13g2_inv_1
-xd14 d14 at_vss vdd 0 sg13g2_inv_1
+xd15 d15 b7a_source vdd 0 sg13g2_inv_1
+xd14 d14 b7b_source vdd 0 sg13g2_inv_1
 xd13 d13 at_vref vdd 0 sg13g2_inv_1
 xd12 d12 at_vss vdd 0 sg13g2_inv_1
 xd11 d11 at_vref vdd 0 sg13g2_inv_1
@@ -61,6 +67,8 @@ xtop_load top 0 cparasitic c=60f $ comparator input, switches and wires, an esti
 .csparam tclk = {tclk}
 .csparam tfall = {tfall}
 .csparam trise = {trise}
+.csparam tfall7 = {tfall7}
+.csparam trise7 = {trise7}
 .csparam tstop = {tstop}
 
 .control
@@ -76,10 +84,19 @@ set height_name = _height_mv
 let failures = 0
 let slowest = 0
 let index = 0
-foreach step b8a_fall b8b_rise
+foreach step b8a_fall b8b_rise b7a_fall b7b_rise
   let tstep = tfall
+  let weight = 256
   if index = 1
     let tstep = trise
+  end
+  if index = 2
+    let tstep = tfall7
+    let weight = 128
+  end
+  if index = 3
+    let tstep = trise7
+    let weight = 128
   end
   let tbefore = tstep - 1n
   let tdecision = tstep + tclk / 2
@@ -96,13 +113,13 @@ foreach step b8a_fall b8b_rise
     echo error: the $step step was not measured
     let failures = failures + 1
   else
-    let error_lsb = 256 * error / height
+    let error_lsb = weight * error / height
     let tau_ns = 1e9 * (tclk / 2) / ln(height / error)
     let height_mv = 1e3 * height
     echo $step$error_name = $&error_lsb
     echo $step$tau_name = $&tau_ns
     echo $step$height_name = $&height_mv
-    if tau_ns gt slowest
+    if weight = 256 & tau_ns gt slowest
       let slowest = tau_ns
     end
   end

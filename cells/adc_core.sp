@@ -26,9 +26,9 @@ xdrivern dn17 dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2
 
 xcomparator topp topn cmpclk outp outn vdda vss comparator
 
-* estimated wiring, until the array is drawn
-xwiretopp topp vss cparasitic c=25f $ top plate across a 60 um array to the switch and comparator
-xwiretopn topn vss cparasitic c=25f $ top plate across a 60 um array to the switch and comparator
-xwireinp b6ap vss cparasitic c=4f $ array edge to the switch
-xwireinn b6an vss cparasitic c=4f $ array edge to the switch
+* estimated top-level wires between blocks; the blocks' own wiring is in their extracted netlists
+xwiretopp topp vss cparasitic c=10f $ array's top plate on TopMetal2 over the vss ring to the switch and comparator, about 40 um
+xwiretopn topn vss cparasitic c=10f $ array's top plate on TopMetal2 over the vss ring to the switch and comparator, about 40 um
+xwireinp b6ap vss cparasitic c=4f $ b6a line from the array's edge to the switch
+xwireinn b6an vss cparasitic c=4f $ b6a line from the array's edge to the switch
 .ends adc_core

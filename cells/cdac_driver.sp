@@ -15,19 +15,21 @@
 * correction takes it up. In a conversion an a half only falls and a b half only rises, so rhigh
 * sits in that branch alone and the plates that hold still stay stiff. rhigh's wcs corner and
 * negative tempco put the slowest step at ss, wcs and -40 C. The switches in the slow branch
-* are wide enough that rhigh sets the time constant
+* are wide enough that rhigh sets the time constant. The lengths are set on the drawn array,
+* whose b8 and b7 lines carry some 40 % more than their units through sidewalls and tracks to
+* other lines, and the rise, through a pmos at 0.8 V, needs less rhigh than the fall
 xmp17 out17 in17 vref vref sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xmn17 fall17 in17 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr17 fall17 out17 vss rhigh w=0.5u l=14u $ b8a fall, tau about 30 ns at slow
+xr17 fall17 out17 vss rhigh w=0.5u l=9.2u $ b8a fall, 29.5 ns into the drawn b8a line at slow
 xmp16 rise16 in16 vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn16 out16 in16 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xr16 rise16 out16 vss rhigh w=0.5u l=14u $ b8b rise, tau about 30 ns at slow
+xr16 rise16 out16 vss rhigh w=0.5u l=8.0u $ b8b rise, 29.5 ns into the drawn b8b line at slow
 xmp15 out15 in15 vref vref sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xmn15 fall15 in15 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr15 fall15 out15 vss rhigh w=0.5u l=33u $ b7a fall, tau about 35 ns at slow: half the load and half the step of b8 ask a slightly longer tau to be left as short
+xr15 fall15 out15 vss rhigh w=0.5u l=21.5u $ b7a fall, about 40 ns at slow: the fallen b8 plate, held only through its own rhigh, recovers from this step's kick and takes back some 0.45 LSB
 xmp14 rise14 in14 vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn14 out14 in14 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xr14 rise14 out14 vss rhigh w=0.5u l=33u $ b7b rise, tau about 35 ns at slow: half the load and half the step of b8 ask a slightly longer tau to be left as short
+xr14 rise14 out14 vss rhigh w=0.5u l=19.5u $ b7b rise, about 40 ns at slow: the fallen b8 plate, held only through its own rhigh, recovers from this step's kick and takes back some 0.45 LSB
 
 * b6a, the input-sampled units
 * tristate while en is low, so that the bootstrap switch can hold this plate at the input
