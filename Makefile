@@ -82,9 +82,10 @@ $(MODEL_BENCH): $(MODEL_SOURCES)
 	  -Mdir $(MODEL_DIR)/obj -o ../model_bench $(MODEL_SOURCES) > $(MODEL_DIR)/verilator.log 2>&1 \
 	  || (cat $(MODEL_DIR)/verilator.log; false)
 
-# the logic with the real-number model (Verilator), its reset test (Icarus) and a VCD of sar_logic
+# the logic with the real-number model (Verilator), its reset test and its replay (Icarus), and the
+# trace that the flow replays into the routed netlist
 logic:
-	cd $(ROOT) && python3 benches/logic/run.py --vcd $(BUILD)/logic/sar_logic.vcd
+	cd $(ROOT) && python3 benches/logic/run.py --trace $(BUILD)/logic/trace.txt
 
 # the stock OpenROAD flow of sar_logic and its figures
 flow:

@@ -8,16 +8,22 @@ if {$gate == "NULL"} {
 }
 puts "clock_gate_master [[$gate getMaster] getName]"
 
-# cells and core
+# cells, flops and core
 set cells 0
+set flops 0
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getType] != "CORE_SPACER"} {
+  set master [$inst getMaster]
+  if {[$master getType] != "CORE_SPACER"} {
     incr cells
+  }
+  if {[string match "sg13g2_*df*" [$master getName]]} {
+    incr flops
   }
 }
 set core [$block getCoreArea]
 set dbu [$block getDbUnitsPerMicron]
 puts "cells $cells"
+puts "flops $flops"
 puts "core_area_um2 [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]"
 
 # routing and antenna checks on the final database

@@ -99,10 +99,12 @@ module logic_bench;
   real   margin_lsb;
   int    record;
   string vcd_name;
+  int    trace = 0;
 
   initial begin
     string inputs_name;
     string record_name;
+    string trace_name;
     int    file;
     int    found;
     real   value;
@@ -128,6 +130,42 @@ module logic_bench;
     if ($value$plusargs("vcd=%s", vcd_name)) begin
       $dumpfile(vcd_name);
       $dumpvars(0, core);
+    end
+    if ($value$plusargs("trace=%s", trace_name)) begin
+      trace = $fopen(trace_name, "w");
+      if (trace == 0) $fatal(1, "logic_bench: cannot write %s", trace_name);
+      $fdisplay(trace, "# kind time_ps value: i clk rst_n tst_en cmp, o the outputs, w the window");
+    end
+  end
+
+  // trace for a replay of the logic: every input change, the outputs a nanosecond before each clock
+  // edge, and a window of whole conversions from the second eoc to the last one of the list, opened
+  // and closed a quarter period before a rising edge
+  function automatic longint picoseconds(input real at);
+    return longint'(at * 1000.0 + 0.5);
+  endfunction
+
+  always @(clk or rst_n or tst_en or cmp)
+    if (trace != 0) $fdisplay(trace, "i %0d %b%b%b%b", picoseconds($realtime), clk, rst_n, tst_en, cmp);
+
+  always @(clk) begin
+    #(Period / 2.0 - 1.0);
+    if (trace != 0)
+      $fdisplay(trace, "o %0d %b", picoseconds($realtime),
+                {smp, hold, cmp_clk, dac_p, dac_n, code, eoc, tst_out});
+  end
+
+  int eocs = 0;
+
+  always @(posedge eoc) begin
+    eocs++;
+    if (eocs == 2 || eocs == conversions + 1) begin
+      #(Period * 0.75);
+      if (trace != 0) $fdisplay(trace, "w %0d %0d", picoseconds($realtime), eocs == 2);
+      if (trace != 0 && eocs > 2) begin
+        $fclose(trace);
+        trace = 0;
+      end
     end
   end
 

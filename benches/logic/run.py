@@ -1,5 +1,6 @@
-"""Logic bench: sar_logic in closed loop with the real-number model (Verilator) and its reset test
-(Icarus), both built from the sources in the run folder."""
+"""Logic bench: sar_logic in closed loop with the real-number model (Verilator), its reset test
+(Icarus), and a replay in Icarus of a run with tst_en low, all built from the sources in the run
+folder."""
 
 import argparse
 import os
@@ -24,9 +25,9 @@ CASES = sorted((ROOT / "tests" / "cases").glob("logic_*.txt"))
 VERILATOR_LINT = ["-Wall", "-Wno-DECLFILENAME", "-Wno-BLKSEQ", "-Wno-PROCASSINIT", "-Wno-UNUSEDSIGNAL",
                   "-Wno-ZERODLY", "-Wno-SYNCASYNCNET"]
 
-# the case whose run writes the VCD, and the instance that the VCD keeps
-VCD_CASE = "logic_noise"
-VCD_SCOPE = ["logic_bench", "core"]
+# the case whose inputs, with tst_en held low, give the trace that Icarus replays and the flow
+# takes its activity from
+TRACE_CASE = "logic_noise"
 
 # both ends, the clamps and mid-scale, in LSB
 FIXED_INPUTS = [-600.0, -511.6, -511.2, -510.7, -0.6, -0.3, 0.3, 0.8,
@@ -57,19 +58,22 @@ def run(arguments, log, cwd):
 def build(folder):
     binary = folder / "logic_bench"
     vvp = folder / "reset_test.vvp"
+    replay = folder / "replay.vvp"
     shutil.rmtree(folder / "verilator", ignore_errors=True)
-    for old in (binary, vvp):
+    for old in (binary, vvp, replay):
         old.unlink(missing_ok=True)
 
-    run(["verilator", "--binary", "--timing", "-O2", "-j", "2", "--trace-vcd", *VERILATOR_LINT,
+    run(["verilator", "--binary", "--timing", "-O2", "-j", "2", *VERILATOR_LINT,
          "--top-module", "logic_bench", "-Mdir", folder / "verilator", "-o", "../logic_bench",
          HERE / "logic_bench.sv", MODEL, *DESIGN], folder / "verilator.log", folder)
     run(["iverilog", "-g2012", "-o", vvp, "-s", "reset_test", HERE / "reset_test.sv", *DESIGN],
         folder / "iverilog.log", folder)
-    for made in (binary, vvp):
+    run(["iverilog", "-g2012", "-o", replay, "-s", "replay_bench", HERE / "replay_bench.sv", *DESIGN],
+        folder / "iverilog_replay.log", folder)
+    for made in (binary, vvp, replay):
         if not made.is_file():
             raise BenchError(f"the build made no {made}")
-    return binary, vvp
+    return binary, vvp, replay
 
 
 def read_settings(path):
@@ -101,11 +105,14 @@ def inputs(settings):
     return values[:count], toggles[:count]
 
 
-def convert(binary, folder, case, vcd=None):
-    name = case.stem
+def convert(binary, folder, case, trace=None):
+    """Runs a case; with a trace, tst_en stays low and the stimulus is not judged for coverage."""
+    name = case.stem if trace is None else f"{case.stem}_trace"
     parameters = read_parameters(case)
     settings = read_settings(case)
     values, toggles = inputs(settings)
+    if trace is not None:
+        toggles = [False] * len(values)
     stimulus = folder / f"{name}_inputs.txt"
     record = folder / f"{name}_record.txt"
     stimulus.write_text("".join(f"{value:.6f} {int(toggle)}\n" for value, toggle in zip(values, toggles)))
@@ -114,8 +121,9 @@ def convert(binary, folder, case, vcd=None):
     arguments = [binary, f"+inputs={stimulus}", f"+record={record}", f"+margin_lsb={settings['margin_lsb']}",
                  f"+seed={int(settings['seed'])}"]
     arguments += [f"+{key}={value:.12g}" for key, value in parameters.items()]
-    if vcd:
-        arguments.append(f"+vcd={vcd}")
+    if trace is not None:
+        trace.unlink(missing_ok=True)
+        arguments.append(f"+trace={trace}")
     output = run(arguments, folder / f"{name}.log", folder)
 
     figures = {}
@@ -133,6 +141,10 @@ def convert(binary, folder, case, vcd=None):
     if len(rows) != len(values):
         raise BenchError(f"{record} holds {len(rows)} conversions where {len(values)} were expected")
     figures.update(stream.figures(rows))
+    if trace is not None:
+        print(f"{name}, a test condition and not a circuit figure: {figures['conversions']} conversions "
+              f"with tst_en low, {figures['failures']} failed of {figures['checks']} checks")
+        return figures
 
     # the stimulus itself: both clamps, frames present and absent, the MSB errors where asked for
     codes = [code for _, code, _, _ in rows]
@@ -166,81 +178,60 @@ def reset_test(vvp, folder):
     raise BenchError("the reset test printed no reset_unknown_outputs")
 
 
-def keep_scope(source, target, scope):
-    """Copies a VCD with the variables under scope alone."""
-    path = []
-    kept = set()
-    header = True
-    pending = None
-    with open(source) as lines, open(target, "w") as out:
-        for line in lines:
-            words = line.split()
-            if header:
-                if words[:1] == ["$scope"]:
-                    path.append(words[2])
-                    if path[:len(scope)] == scope[:len(path)]:
-                        out.write(line)
-                elif words[:1] == ["$upscope"]:
-                    if path[:len(scope)] == scope[:len(path)]:
-                        out.write(line)
-                    path.pop()
-                elif words[:1] == ["$var"]:
-                    if path[:len(scope)] == scope:
-                        kept.add(words[3])
-                        out.write(line)
-                else:
-                    out.write(line)
-                    header = words[:1] != ["$enddefinitions"]
-                continue
-            if not words:
-                continue
-            if line.startswith("#"):
-                pending = line
-                continue
-            if line.startswith("$"):
-                out.write(line)
-                continue
-            code = words[1] if line[0] in "brR" else line.strip()[1:]
-            if code in kept:
-                if pending:
-                    out.write(pending)
-                    pending = None
-                out.write(line)
-    if not kept:
-        raise BenchError(f"{source} has no variable under {'.'.join(scope)}")
+def replay(vvp, folder, trace):
+    """Icarus replays the Verilator run's inputs into the same logic and compares every output a
+    nanosecond before each clock edge."""
+    output = run(["vvp", "-n", vvp, f"+trace={trace}"], folder / "replay.log", folder)
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match[1] in ("samples", "mismatches"):
+            found[match[1]] = int(match[2])
+        elif line.startswith("mismatch"):
+            print(f"replay: {line}")
+    if len(found) != 2 or found["samples"] == 0:
+        raise BenchError("the replay printed no samples and mismatches")
+    print(f"replay in Icarus: {found['mismatches']} of {found['samples']} output samples differ from Verilator's")
+    return found["mismatches"]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vcd", type=pathlib.Path,
-                        help=f"also write the switching of {'.'.join(VCD_SCOPE)} in the {VCD_CASE} case to this VCD")
+    parser.add_argument("--trace", type=pathlib.Path,
+                        help=f"also copy the trace of the {TRACE_CASE} inputs with tst_en low to this file")
     options = parser.parse_args()
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if not CASES:
         raise BenchError("tests/cases holds no logic_*.txt")
-    if options.vcd and VCD_CASE not in [case.stem for case in CASES]:
-        raise BenchError(f"tests/cases holds no {VCD_CASE}.txt for the VCD")
+    trace_cases = [case for case in CASES if case.stem == TRACE_CASE]
+    if not trace_cases:
+        raise BenchError(f"tests/cases holds no {TRACE_CASE}.txt for the trace")
 
-    binary, vvp = build(folder)
+    binary, vvp, replay_vvp = build(folder)
 
     total = {}
     for case in CASES:
-        raw = folder / "logic_bench_all.vcd" if options.vcd and case.stem == VCD_CASE else None
-        for name, value in convert(binary, folder, case, raw).items():
+        for name, value in convert(binary, folder, case).items():
             total[name] = total.get(name, 0) + value
-        if raw:
-            options.vcd.resolve().parent.mkdir(parents=True, exist_ok=True)
-            keep_scope(raw, options.vcd, VCD_SCOPE)
-            raw.unlink()
-            print(f"VCD of {'.'.join(VCD_SCOPE)} in {options.vcd}")
+
+    trace = folder / "trace.txt"
+    for name, value in convert(binary, folder, trace_cases[0], trace).items():
+        total[name] = total.get(name, 0) + value
+    mismatches = replay(replay_vvp, folder, trace)
+    total["failures"] += mismatches
+    if options.trace:
+        options.trace.resolve().parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(trace, options.trace)
+        print(f"trace in {options.trace}")
 
     unknown = reset_test(vvp, folder)
 
     for name in ("failures", "stream_mismatches", "subtracting_conversions"):
         print(f"{name} = {total[name]}")
     print(f"reset_unknown_outputs = {unknown}")
+    print(f"replay_mismatches = {mismatches}")
     for name in ("conversions", "frames", "checks", "corrections_made"):
         print(f"{name} = {total[name]}")
 
