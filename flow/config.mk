@@ -11,8 +11,8 @@ export SYNTH_HDL_FRONTEND = slang
 # the platform looks for a literal -period in the SDC, which takes it from a variable
 export ABC_CLOCK_PERIOD_IN_PS = 357140
 
-# the RTL instantiates the clock gate by name, so it survives the platform's dont_use on
-# sg13g2_lgcp_1; run_flow.py fails if the routed design has lost it
+# the RTL instantiates its clock gates by name, so they survive the platform's dont_use on
+# sg13g2_lgcp_1; run_flow.py fails if the routed design has lost one
 
 # floorplan; the power ring needs a core of 100 um or more, 20 um inside the die
 export DIE_AREA = 0 0 160 160
@@ -26,9 +26,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # clock tree; Liberty's fanout limit of 8 holds on the tree too, and at 100 um between buffers
-# the root drove all 16 leaf buffers
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 50
+# the root drove all 16 leaf buffers. The root tree switches every cycle while most registers sit
+# behind clock gates, so it takes the smallest buffers, no dummy loads and no delay buffers to match
+# the root registers' latency to the gated ones (the stock settings gave 9.8 uW, 4.9 uW of it in
+# the tree); hold repair covers the skew that is left.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 50 \
+  -sink_clustering_size 8 -macro_clustering_size 8 -buf_list {sg13g2_buf_1 sg13g2_buf_2} \
+  -root_buf sg13g2_buf_2 -dont_use_dummy_load -no_insertion_delay
 
 # routing; decap cells break rule M1.b, so the rows are filled with fill cells alone
 export MAKE_TRACKS = $(flow_dir)/tracks.tcl
