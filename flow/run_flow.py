@@ -249,7 +249,8 @@ def make_activity():
     delays = ACTIVITY / "replay.sdf"
     annotated = replay_delays(need(ACTIVITY / "6_final.sdf"), delays)
 
-    # the kit's models mark conditional paths that Icarus does not take, which it reports and skips
+    # Icarus skips the kit models' ifnone paths on edges, with a 'sorry' each, and keeps their
+    # conditional twins
     vvp = ACTIVITY / "replay.vvp"
     run("replay_build", ["iverilog", "-g2012", "-gspecify", "-o", str(vvp), "-s", "replay_bench",
                          str(REPLAY_BENCH), str(RESULTS / "6_final.v"),
@@ -271,9 +272,9 @@ def report_power(liberty, name):
                     flow_vcd=need(VCD), flow_vcd_scope=VCD_SCOPE)
     annotated = int(number(r"^vcd\s+(\d+)$", text, "pins annotated from the VCD"))
     pins = int(number(r"^pins (\d+)$", text, "pins"))
-    listed = text.split("Unannotated pins:", 1)[1].split("Group", 1)[0].split() if "Unannotated pins:" in text else None
-    if listed is None:
-        raise FlowError("OpenSTA listed no unannotated pins section")
+    if "Unannotated pins:" not in text:
+        raise FlowError("OpenSTA printed no list of unannotated pins")
+    listed = text.split("Unannotated pins:", 1)[1].split("Group", 1)[0].split()
     if listed or annotated != pins:
         raise FlowError(f"{annotated} of {pins} pins annotated from the VCD; unannotated: {' '.join(listed)}")
 

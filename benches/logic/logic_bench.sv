@@ -98,7 +98,6 @@ module logic_bench;
   int    conversions = 0;
   real   margin_lsb;
   int    record;
-  string vcd_name;
   int    trace = 0;
 
   initial begin
@@ -126,11 +125,6 @@ module logic_bench;
     record = $fopen(record_name, "w");
     if (record == 0) $fatal(1, "logic_bench: cannot write %s", record_name);
     $fdisplay(record, "# conversion input_lsb code tst_en tst_out_cycles_0_to_13_after_eoc");
-    // the dump holds the whole design whatever the scope, so run.py keeps the core alone
-    if ($value$plusargs("vcd=%s", vcd_name)) begin
-      $dumpfile(vcd_name);
-      $dumpvars(0, core);
-    end
     if ($value$plusargs("trace=%s", trace_name)) begin
       trace = $fopen(trace_name, "w");
       if (trace == 0) $fatal(1, "logic_bench: cannot write %s", trace_name);
