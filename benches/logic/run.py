@@ -198,7 +198,7 @@ def replay(vvp, folder, trace):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trace", type=pathlib.Path,
-                        help=f"also copy the trace of the {TRACE_CASE} inputs with tst_en low to this file")
+                        help=f"write the trace of the {TRACE_CASE} inputs with tst_en low to this file")
     options = parser.parse_args()
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -216,15 +216,13 @@ def main():
         for name, value in convert(binary, folder, case).items():
             total[name] = total.get(name, 0) + value
 
-    trace = folder / "trace.txt"
+    trace = options.trace.resolve() if options.trace else folder / "trace.txt"
+    trace.parent.mkdir(parents=True, exist_ok=True)
     for name, value in convert(binary, folder, trace_cases[0], trace).items():
         total[name] = total.get(name, 0) + value
     mismatches = replay(replay_vvp, folder, trace)
     total["failures"] += mismatches
-    if options.trace:
-        options.trace.resolve().parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(trace, options.trace)
-        print(f"trace in {options.trace}")
+    print(f"trace in {trace}")
 
     unknown = reset_test(vvp, folder)
 
