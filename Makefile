@@ -105,7 +105,7 @@ test-cosim: $(COSIM_LIBRARY)
 crossings: all
 	mkdir -p $(BUILD)/crossings
 	cd $(ROOT) && signoff sim -j 6 --out $(BUILD)/crossings/run characterisation/crossings.toml \
-	  settling decision noise droop bootstrap dc_transfer 2>&1 | tee $(BUILD)/crossings/sim.log
+	  settling decision noise droop bootstrap cdac_ratio driver_tau dc_transfer 2>&1 | tee $(BUILD)/crossings/sim.log
 	cat $(BUILD)/crossings/run/spec/table.md
 
 # outside CI: offset over 100 seeds and dc_transfer over 10, at tt

@@ -42,7 +42,6 @@ module logic_bench;
   adc_model analog (
       .vin    (vin),
       .smp    (smp),
-      .hold   (hold),
       .cmp_clk(cmp_clk),
       .dac_p  (dac_p),
       .dac_n  (dac_n),
