@@ -140,6 +140,38 @@ Code-dependent kick
    +0.8 V (``dc_transfer`` at tt, extracted comparator). The b6a tristate's sizes made no
    difference in two variants tried.
 
+MSB lines loaded 40 % more by the drawn array
+   Symptom: with the drawn array extracted, ``driver_tau`` at slow gave the b8 steps 43.8 ns
+   (fall) and 48.1 ns (rise), 4.3 and 6.3 LSB left at the decision, and the b7 steps 58 ns and
+   63 ns. Cause: the b8a line carries 738 fF, of which 548 fF goes to the top plate; the rest
+   goes to the other lines through Metal5 sidewalls and the tracks under other groups' plates
+   (``cdac_ratio`` at tt). Fix: shorter rhigh, 9.2 um (b8a fall) and 8.0 um (b8b rise) for
+   29.5 ns at slow in ``driver_tau``, and the b7 lengths set in the converter (below).
+
+The rise is slower than the fall
+   Symptom: ``driver_tau`` at slow on the schematic array left the b8b rise 0.74 LSB short and
+   the b8a fall 0.56 LSB, with the same 14 um of rhigh, while ``settling`` printed 0.63 LSB. Cause:
+   the rise runs through a 1u pmos with 0.8 V of gate drive, whose resistance adds to rhigh; the
+   differential settling figure averages the p side's fall and the n side's rise. Fix: each
+   branch has its own length, and the single-ended errors were read from both top plates of
+   ``settling`` as well as the differential one.
+
+b7 left shorter in a conversion than alone
+   Symptom: with the b7 lengths that leave 0.6 LSB in ``driver_tau`` (18.35 um and 16.5 um),
+   ``settling`` at slow left b7 only 0.09 LSB short. Cause: in a conversion the b8 plate that fell
+   (or rose) a cycle before is held only through its own rhigh. The b7 step kicks it through the
+   line-to-line capacitance and the top plate, and its recovery takes back about 0.5 LSB before
+   the decision; ``driver_tau`` returns b8 to its stiff rail first. Fix: b7 is set in
+   ``settling`` on the whole extracted core: 21.5 um (fall) and 19.5 um (rise) leave 0.56 to
+   0.63 LSB single-ended and 0.60 LSB differential at slow.
+
+A schematic fault on a drawn cell
+   Cause: the converter simulates the drivers from their GDS, so a planted fault that only edits
+   the driver netlist would leave the extracted resistor as it was. A three times longer b8a or
+   b7a resistor cannot be drawn, since its drop would cross the other resistors' tracks, and the
+   script stops. Fix: the faults redraw the drivers (``make -B layout-cdac_driver``, whose script
+   reads the resistor sizes from the netlist), and they lengthen the rise resistors, which draw.
+
 Comparator layout
 -----------------
 
@@ -177,6 +209,58 @@ A planted layout fault that LVS did not see
    the reason and exits with status 1, the Makefile deletes the GDS before it draws, and the
    planted fault is a slip that still draws, the latch pair at 0.13 um for 0.2 um; LVS fails on
    it.
+
+CDAC array layout
+-----------------
+
+These notes come from ``make layout-cdac``, the kit's DRC deck, LVS and the ratio row in
+``signoff run signoff/cdac.toml``.
+
+A short drop under the lowest bus
+   Symptom: one M4.d error on the bd line. Cause: its Metal4 drop was only 0.7 um long under the
+   lowest bottom-plate bus. Fix: the buses were raised.
+
+Dummy plates cut into frames
+   Symptom: M5.a width errors, and LVS saw 30 device kinds. Cause: an unbracketed region
+   expression (``a + b - c``) kept only a thin frame of the dummy ring's Metal5, so each dummy was
+   a net of its own. Fix: brackets.
+
+Figures made after the analysis
+   Symptom: the first ratio bench printed no ``top_total``. Cause: vectors made with ``let`` after
+   an ``ac`` analysis belong to that analysis's plot, not to the constants. Fix: every figure is
+   made before the first analysis, starts at -1 and is checked, and each plot is destroyed after
+   it is read.
+
+b8 low by 0.12 to 0.17 LSB
+   Symptom: the b8 groups read 0.12 to 0.17 LSB below their ratio, even with the units beside the
+   ring shared by weight. Cause: every bottom-plate track picks up capacitance to the top plate
+   through the gaps between the Metal5 plates; a unit beside the ring loses only 0.040 fF for
+   each side that faces it. Fix: the tracks run on Metal3 and the places that face the ring are
+   shared so that every group's tracks balance. The worst group is now 0.040 LSB at tt, 0.037 at
+   slow and 0.044 at fast.
+
+No room for the drops
+   Cause: with the pin drops on Metal4 a column had no room for its tracks. Fix: the drops are on
+   Metal2 and cross the tracks freely.
+
+A deck without a supply
+   Symptom: ``signoff run`` refused the ratio row ("deck never uses {vdd}"), and with it the planted
+   fault read as uncatchable. Cause: an .ac bench on passive devices has no supply. Fix: the row
+   states the reason.
+
+Drivers layout
+--------------
+
+These notes come from ``make layout-cdac_driver``, the kit's DRC deck and LVS in ``signoff run
+signoff/cdac_driver.toml``.
+
+An implant notch
+   Symptom: pSD.b in the b6a column. Cause: the two pmos PCells' implants left a 0.03 um notch.
+   Fix: one pSD box over the pair.
+
+Small via pads
+   Symptom: M1.d and M2.d (least area). Cause: square pads of 0.29 um are under 0.09 and 0.144 um2.
+   Fix: Metal1 pads of 0.35 um by 0.29 um and Metal2 pads of 0.29 um by 0.5 um in the via stacks.
 
 Layout rule script
 ------------------
@@ -285,6 +369,31 @@ Rounded measures
    Fix: the decks measure each error as a deviation from the settled value, or from the input,
    inside ngspice, and print that.
 
+The sampler read at the wrong instant
+   Symptom: at fast the model gave 61.3 dB SFDR and 57.3 dB SNDR, and its sampler table bent by
+   2.77 mV at the ends of the range where the converter's held difference bent by 0.95 mV. Cause:
+   the sampler deck read the top plates 20 ns after smp fell, with hold still low and the b6a
+   plates floating. Their tristate's pmos had its gate (enb) at vref, so above 0.8 V it was not
+   off, and the plate drifted. The model then applied the b6a return to vref a second time. Fix:
+   enb comes from vdd, the deck raises hold where the logic does and reads the held difference
+   where the first decision starts, and the model starts the b6a plates at vref and applies no
+   return of its own. On the schematic array the model gave 71.6 dB SFDR and 59.3 dB SNDR at fast
+   (``signoff sim`` of ``model``).
+
+The input read on the pins
+   Symptom: at fast the corrected deck stopped with "the inputs are not on the grid". Cause: it
+   read the input across vinp and vinn at the sampling edge, where the switch's kick still flows
+   through the 1 kOhm source, 0.14 mV off. Fix: the input is read at the source.
+
+SFDR fell with the drawn array
+   Symptom: the model's SFDR at tt fell from 72.3 dB on the schematic array to 66.6 dB with the
+   array extracted. Cause: two third-harmonic sources of about the same size. With a straight
+   sampler transfer (the line through its inner inputs) the model gives 73.3 dB, with ideal group
+   ratios 69.8 dB, and with both 78.7 dB (the parameters of the tt block run, changed one at a
+   time). The drawn groups are within 0.04 LSB of their ratios, but their errors fall in a
+   smooth pattern over the weights. Fix: none. SFDR is a stretch row and stays unmet at tt and
+   fast.
+
 Logic and flow
 --------------
 
@@ -297,6 +406,46 @@ Clock tree over the fanout limit
 
 Activity from the register-transfer level
    Symptom: ``read_vcd`` of the logic bench's dump matched 58 of 1535 pins of the routed design.
-   Cause: the dump holds the RTL's registers and ports, not the netlist's internal nets. Fix:
-   none. OpenSTA propagates the activity from the matched pins, and the power figure is an
-   estimate on that basis.
+   Cause: the dump holds the RTL's registers and ports, not the netlist's internal nets. Fix: the
+   logic bench writes a trace of continuous conversions with tst_en low (every input change, and
+   every output 1 ns before each clock edge), which Icarus replays into the routed netlist with
+   the kit's cell models and tt delays. The replay must match the trace at every sample, and
+   OpenSTA annotates 1193 of 1193 pins from its dump.
+
+Every register clocked every cycle
+   Symptom: 23.2 uW at tt for 78 flops and a 21-buffer tree, 33 times the analog part. Cause:
+   most registers change once or twice a conversion. Fix: each dac weight is a slice of four
+   flops behind its own ``sg13g2_lgcp_1``, clocked at its decision and at eoc; b0, the dummy pair
+   and D0 share one; code is clocked at eoc and the test register only while it holds a frame.
+   D9 to D1 are read from the dac registers and E1 from the dummy pair and D0, so 67 flops and
+   12 clock gates remain.
+
+Reset values in Verilator
+   Symptom: the logic bench failed with "outputs not at their reset values". Cause: a reset held
+   low from time zero gives Verilator no edge, and the gated registers saw no clock during reset.
+   Fix: the clock gates are open while reset is held.
+
+A split vector driven from several clocks
+   Symptom: Verilator's MULTIDRIVEN warning on the dac lines. Cause: slices on different gated
+   clocks drive bits of one vector. Fix: ``/*verilator split_var*/`` on those vectors.
+
+SDF in Icarus
+   Symptom: Icarus reported "Cannot find weight[8]" and refused COND and INTERCONNECT entries.
+   Cause: it splits instance names at dots and cannot parse OpenSTA's COND or INTERCONNECT
+   entries. Fix: the clock gates are an instance array and the registers sit outside the
+   generate block, and the SDF is cut to the cells' IOPATH delays.
+
+Replay start
+   Symptom: smp unknown at 356 ns in the replay. Cause: the replay bench's declared initial
+   values gave the netlist no reset edge. Fix: the inputs go from unknown to 0 at time zero.
+
+Clock tree power
+   Symptom: with the gated logic the stock clock tree still took 4.9 uW of 9.77 uW. Cause: buf_8
+   leaves, dummy loads and delay buffers that matched the root registers' latency to the gated
+   ones. Fix: ``CTS_ARGS`` with buf_1 and buf_2 only, no dummy loads and no insertion-delay
+   buffers: 7.30 uW (6.06 uW with each clock pin's tables counted once), 2.48 uW of it in the
+   clock tree, with hold slack 0.106 ns at fast.
+
+Supply ports counted as pins
+   Symptom: 1223 of 1225 pins annotated. Cause: the count held the VDD and VSS ports. Fix:
+   supply ports are left out of the count.
