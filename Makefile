@@ -38,7 +38,7 @@ layout: $(LAYOUT_GDS)
 layout-%: $(BUILD)/gds/%.gds
 	@true
 
-$(BUILD)/gds/%.gds: $(ROOT)/layout/%.py
+$(BUILD)/gds/%.gds: $(ROOT)/layout/%.py $(ROOT)/layout/output.py
 	rm -f $@
 	cd $(ROOT) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py
 	@test -f $@ || (echo "klayout made no $@"; false)

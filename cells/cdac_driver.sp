@@ -16,7 +16,7 @@
 * sits in that branch alone and the plates that hold still stay stiff. rhigh's wcs corner and
 * negative tempco put the slowest step at ss, wcs and -40 C. The switches in the slow branch
 * are wide enough that rhigh sets the time constant. The lengths are set on the drawn array,
-* whose b8 and b7 lines carry some 40 % more than their units through sidewalls and tracks to
+* whose b8 and b7 lines carry 35 % to 50 % more than their units through sidewalls and tracks to
 * other lines, and the rise, through a pmos at 0.8 V, needs less rhigh than the fall
 xmp17 out17 in17 vref vref sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xmn17 fall17 in17 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -274,8 +274,9 @@ def main(run_folder, run_name):
 
     template = (DOC / "datasheet.rst.in").read_text()
     logic = figures(bench_log(run_folder, "flow", "tt"))
-    if "logic_power_uw" not in logic:
-        raise DatasheetError("the flow bench printed no logic_power_uw")
+    for name in ("logic_power_uw", "logic_power_counted_once_uw", "clock_tree_power_uw"):
+        if name not in logic:
+            raise DatasheetError(f"the flow bench printed no {name}")
     analog = table["power"]["tt"]
     enob = (table["sndr"]["tt"] - 1.76) / 6.02
     total = analog + logic["logic_power_uw"]
@@ -287,7 +288,8 @@ def main(run_folder, run_name):
         rows=row_table(table),
         sndr_worst=table["sndr"][worst], sndr_tt=table["sndr"]["tt"], enob_tt=enob,
         sndr_plain=model_figures.get("sndr_without_correction_db", float("nan")),
-        analog_uw=analog, logic_uw=logic["logic_power_uw"], total_uw=total, walden_fj=walden, walden_analog_fj=walden_analog,
+        analog_uw=analog, logic_uw=logic["logic_power_uw"], logic_once_uw=logic["logic_power_counted_once_uw"],
+        clock_tree_uw=logic["clock_tree_power_uw"], total_uw=total, walden_fj=walden, walden_analog_fj=walden_analog,
         dnl_max=np.max(np.abs(dnl)), inl_max=np.max(np.abs(inl)),
         spectrum_sndr=spectrum.sndr_db, spectrum_sfdr=spectrum.sfdr_db,
         tau_b8=nominal, tau_b7=parameters["tau_b7_ns"],

@@ -140,7 +140,7 @@ Code-dependent kick
    +0.8 V (``dc_transfer`` at tt, extracted comparator). The b6a tristate's sizes made no
    difference in two variants tried.
 
-MSB lines loaded 40 % more by the drawn array
+MSB lines loaded 35 % to 50 % more by the drawn array
    Symptom: with the drawn array extracted, ``driver_tau`` at slow gave the b8 steps 43.8 ns
    (fall) and 48.1 ns (rise), 4.3 and 6.3 LSB left at the decision, and the b7 steps 58 ns and
    63 ns. Cause: the b8a line carries 738 fF, of which 548 fF goes to the top plate; the rest
@@ -164,6 +164,14 @@ b7 left shorter in a conversion than alone
    the decision; ``driver_tau`` returns b8 to its stiff rail first. Fix: b7 is set in
    ``settling`` on the whole extracted core: 21.5 um (fall) and 19.5 um (rise) leave 0.56 to
    0.63 LSB single-ended and 0.60 LSB differential at slow.
+
+Reference energy over the plan's allowance
+   Symptom: ``power`` at tt drew 1.99 pJ a conversion from vref with the array and drivers
+   extracted, against 1.12 pJ on their schematics and the plan's allowance of 1.5 pJ (0.3 uW at
+   200 kS/s). Cause: each drawn line carries more than its units' capacitance to the top plate,
+   35 % more on b8a and twice as much on b5a (``cdac_ratio`` at tt), mostly to the other lines,
+   and each switching line charges that capacitance from vref as well. Fix: none.
+   The power row holds at 0.89 uW of 6 uW, and ``power`` prints the vref energy on its own line.
 
 A schematic fault on a drawn cell
    Cause: the converter simulates the drivers from their GDS, so a planted fault that only edits

@@ -4,10 +4,8 @@ from collections import Counter
 
 import pya
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "cdac.gds")
-PNG = os.path.join(ROOT, "doc", "cdac_layout.png")
-LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from output import save  # noqa: E402
 
 UNITS = {f"b{k}{half}": 2 ** (k - 1) for k in range(8, 0, -1) for half in "ab"} | {"b0": 1, "bd": 1}
 
@@ -199,17 +197,7 @@ top.shapes(TOP_METAL1_TEXT).insert(pya.DText("vss", pya.DTrans(PITCH, CHANNEL + 
 
 top.flatten(-1, True)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-
-# picture for the documents
-view = pya.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(LAYER_PROPERTIES)
-view.max_hier()
-view.zoom_fit()
-os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 640, 640)
+save(layout, "cdac", 640, 640)
 
 extent = top.dbbox()
 print(f"cdac {extent.width():.2f} um x {extent.height():.2f} um, first pin at x = {FIRST_PIN:.2f} um on metal2")

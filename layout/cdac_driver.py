@@ -4,11 +4,11 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from output import save  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "cells", "cdac_driver.sp")
-GDS = os.path.join(ROOT, "build", "gds", "cdac_driver.gds")
-PNG = os.path.join(ROOT, "doc", "cdac_driver_layout.png")
-LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # the array's bottom-plate lines leave its lower edge at this pitch, b8a (out17) on the left
 PITCH = 4.2
@@ -333,17 +333,7 @@ for layer in layout.layer_indexes():
         for text in [s for s in top.shapes(layer).each() if s.is_text()]:
             top.shapes(layer).erase(text)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-
-# picture for the documents
-view = pya.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(LAYER_PROPERTIES)
-view.max_hier()
-view.zoom_fit()
-os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 1200, 300)
+save(layout, "cdac_driver", 1200, 300)
 
 extent = top.dbbox()
 print(f"cdac_driver {extent.width():.2f} um x {extent.height():.2f} um, {extent.area():.1f} um2")

@@ -4,10 +4,8 @@ import sys
 
 import pya
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "comparator.gds")
-PNG = os.path.join(ROOT, "doc", "comparator_layout.png")
-LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from output import save  # noqa: E402
 
 LABELS = ["inp", "inn", "clk", "outp", "outn", "vdd", "vss", "intp", "intn"]
 
@@ -433,17 +431,7 @@ for layer in layout.layer_indexes():
         for text in [s for s in top.shapes(layer).each() if s.is_text()]:
             top.shapes(layer).erase(text)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-
-# picture for the documents
-view = pya.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(LAYER_PROPERTIES)
-view.max_hier()
-view.zoom_fit()
-os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 640, 640)
+save(layout, "comparator", 640, 640)
 
 extent_box = top.dbbox()
 print(f"comparator {extent_box.width():.2f} um x {extent_box.height():.2f} um, {extent_box.area():.1f} um2")
