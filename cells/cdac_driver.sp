@@ -26,10 +26,10 @@ xmn16 out16 in16 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 xr16 rise16 out16 vss rhigh w=0.5u l=8.0u $ b8b rise, 29.5 ns into the drawn b8b line at slow
 xmp15 out15 in15 vref vref sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 xmn15 fall15 in15 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr15 fall15 out15 vss rhigh w=0.5u l=21.5u $ b7a fall, about 40 ns at slow: the fallen b8 plate, held only through its own rhigh, recovers from this step's kick and takes back some 0.45 LSB
+xr15 fall15 out15 vss rhigh w=0.5u l=21.5u $ b7a fall, 38.8 ns at slow: the fallen b8 plate, held only through its own rhigh, recovers from this step's kick and takes back some 0.45 LSB
 xmp14 rise14 in14 vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn14 out14 in14 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xr14 rise14 out14 vss rhigh w=0.5u l=19.5u $ b7b rise, about 40 ns at slow: the fallen b8 plate, held only through its own rhigh, recovers from this step's kick and takes back some 0.45 LSB
+xr14 rise14 out14 vss rhigh w=0.5u l=19.5u $ b7b rise, 38.7 ns at slow: the fallen b8 plate, held only through its own rhigh, recovers from this step's kick and takes back some 0.45 LSB
 
 * b6a, the input-sampled units
 * tristate while en is low, so that the bootstrap switch can hold this plate at the input

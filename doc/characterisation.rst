@@ -3,20 +3,21 @@ Characterisation
 
 Two sweeps that run outside CI, once, and are recorded here with their failures: the crossings of
 the specification's supply, temperature and process ranges (``make crossings``), and the mismatch
-sweep at tt (``make mismatch``). Both simulate the comparator from its extracted layout
-(capacitance only; the cell file of every run that holds it begins "comparator, extracted by
-Magic") and the
-bootstrap, CDAC, drivers and kit cells from their schematics. ``signoff sim`` labels every row of
-these runs "on the schematic", since its label names the other cells' netlists; the comparator is
-extracted in all of them. No run here is a sign-off.
+sweep at tt (``make mismatch``). Both simulate the comparator, the array and the drivers from
+their extracted layouts (capacitance only; the cell file of every run that holds them begins
+"comparator, extracted by Magic", "cdac, extracted by Magic" and "cdac_driver, extracted by
+Magic") and the bootstraps and kit cells from their schematics. ``signoff sim`` labels every row
+of these runs "on the schematic", since its label names the other cells' netlists. No run here is
+a sign-off.
 
 Crossings
 ---------
 
-Run ``make crossings`` on 2026-12-24 (``signoff sim -j 6`` on ``characterisation/crossings.toml``,
-21 minutes on 8 cores). It runs each block's shortest bench (``settling``, ``decision``,
-``noise``, ``droop``, ``bootstrap``) and ``dc_transfer`` once at each crossing, with the rows and
-limits of the sign-off configuration. The sign-off corners themselves are tt (tt, 1.20 V, 27 C),
+Run ``make crossings`` on 2026-12-24 at commit 4a9caf4 (``signoff sim -j 6`` on
+``characterisation/crossings.toml``, 19 minutes on 8 cores). It runs each block's shortest bench
+(``settling``, ``decision``, ``noise``, ``droop``, ``bootstrap``, and the array's and drivers' own
+``cdac_ratio`` and ``driver_tau``) and ``dc_transfer`` once at each crossing, with the rows and
+limits of the sign-off configurations. The sign-off corners themselves are tt (tt, 1.20 V, 27 C),
 slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives); the crossings
 are the combinations that those three leave out.
 
@@ -79,11 +80,12 @@ are the combinations that those three leave out.
      - typical
      - skewed MOS, high supply, hot
 
-Results, one figure a row and crossing (``build/crossings/run/spec/values.csv``):
+Results, one figure a row and crossing (``build/crossings/run/spec/values.csv``, and the ``b8_tau_ns``
+of ``driver_tau`` and ``corrections_made`` of ``dc_transfer`` from their logs):
 
 .. list-table::
    :header-rows: 1
-   :widths: 17 10 9 10 10 11 10 12 11
+   :widths: 15 9 8 9 9 9 9 11 9 9 9
 
    * - crossing
      - endpoint error (LSB)
@@ -93,6 +95,8 @@ Results, one figure a row and crossing (``build/crossings/run/spec/values.csv``)
      - noise (mV rms)
      - droop (LSB)
      - largest device voltage (V)
+     - ratio error (LSB)
+     - b8 driver tau (ns)
      - corrections in dc_transfer
    * - limit
      - ≤ 1.5
@@ -102,123 +106,141 @@ Results, one figure a row and crossing (``build/crossings/run/spec/values.csv``)
      - ≤ 0.5
      - ≤ 1
      - ≤ 1.32
+     - ≤ 0.25
+     -
      -
    * - ss_cold
-     - 0.55
-     - 20
-     - 0.122
+     - 0.80
+     - 17
+     - 0.148
      - 2.83
      - 0.189
-     - 0.042
+     - 0.068
      - 1.141
-     - 0
+     - 0.040
+     - 23.3
+     - 1
    * - ss_hot
-     - 0.90
-     - 20
-     - 0.135
+     - 0.80
+     - 18
+     - 0.137
      - 3.27
      - 0.264
-     - 0.054
+     - 0.064
      - 1.102
+     - 0.037
+     - 23.1
      - 0
    * - ff_hot_low
-     - 0.50
-     - 21
-     - 0.021
+     - 0.80
+     - 18
+     - 0.025
      - 2.09
      - 0.272
-     - 0.006
+     - 0.004
      - 1.098
-     - 0
+     - 0.040
+     - 18.8
+     - 2
    * - ff_cold_high
      - 0.75
-     - 19
-     - 0.013
+     - 16
+     - 0.018
      - 1.26
      - 0.196
-     - 0.020
+     - 0.015
      - **1.333**, missed
+     - 0.044
+     - 18.0
      - 0
    * - ss_passives_bcs
-     - 0.75
-     - 19
-     - 0.013
+     - 0.90
+     - 16
+     - 0.019
      - 2.82
      - 0.189
-     - 0.003
+     - 0.000
      - 1.146
+     - 0.044
+     - 18.7
      - 0
    * - ff_passives_wcs
-     - 1.20
-     - 21
-     - 0.132
+     - 0.80
+     - 18
+     - 0.130
      - 1.60
      - 0.268
-     - 0.036
+     - 0.047
      - **1.330**, missed
-     - 1
+     - 0.037
+     - 22.1
+     - 0
    * - sf_cold_low
      - 0.70
-     - 20
-     - 0.121
+     - 18
+     - 0.145
      - 2.22
      - 0.192
-     - 0.042
+     - 0.065
      - 1.111
+     - 0.040
+     - 22.4
      - 0
    * - fs_cold_low
      - 0.65
-     - 20
-     - 0.121
+     - 17
+     - 0.146
      - 2.22
      - 0.193
-     - 0.035
+     - 0.054
      - 1.111
+     - 0.040
+     - 22.8
      - 0
    * - sf_hot_high
-     - 0.75
-     - 20
-     - 0.023
+     - 0.70
+     - 17
+     - 0.027
      - 1.94
      - 0.266
-     - 0.004
+     - 0.009
      - **1.335**, missed
+     - 0.040
+     - 18.9
      - 0
    * - fs_hot_high
-     - 0.75
-     - 19
-     - 0.022
+     - 0.70
+     - 17
+     - 0.026
      - 1.87
      - 0.268
-     - 0.000
+     - 0.008
      - **1.337**, missed
+     - 0.040
+     - 19.3
      - 0
 
 Every block works at every crossing, and every row is met except ``bootstrap_voltage``, which
 misses at the four crossings with a 1.32 V supply (1.330 V to 1.337 V, worst at fs_hot_high), as it
 misses at the fast sign-off corner (1.337 V). The cause is the same at all of them: the edges of
 smp couple onto nodes that sit at the 1.32 V supply, and at the start of tracking the gate-charge
-and drive devices (gate_charge, drive_start and drive_follow at fs_hot_high) see up to 1.337 V.
-The row stands in ``signoff/pending`` with its three attempts. At the crossings with a 1.08 V
-supply the largest device voltage is 1.10 V to 1.15 V.
+and drive devices see up to 1.337 V. The row stands in ``signoff/pending`` with its three
+attempts. At the crossings with a 1.08 V supply the largest device voltage is 1.10 V to 1.15 V.
+
+The drawn array's ratio error stays between 0.037 and 0.044 LSB at every crossing, since only the
+cap_cmim corner moves it. The b8 driver's time constant is 18.0 ns to 23.3 ns at the crossings,
+against 29.5 ns at the slow sign-off corner, whose wcs resistors at -40 C set it. So the largest
+settling error at a crossing is 0.148 LSB (ss_cold, typical passives), and the slow corner alone,
+at 0.598 LSB, sizes the MSB drivers. The correction is at work there (``correction`` bench) and at
+three crossings in ``dc_transfer`` (one conversion at ss_cold, two at ff_hot_low), each time with
+an endpoint error within the row.
 
 The decision time at 1 mV is longest at ss_hot, 3.27 ns, and not at the slow sign-off corner
 (2.83 ns). Its cause was not run down. It stays far inside the 25 ns row, which the specification
-sets at slow. In the same way the droop is largest at ss_hot, 0.054 LSB, against 0.009 LSB at
+sets at slow. In the same way the droop is largest at ss_cold, 0.068 LSB, against 0.0008 LSB at
 the fast corner where the specification sets its row, and stays inside 1 LSB at every crossing.
-
-The largest settling error at a crossing is 0.135 LSB (ss_hot). The slow sign-off corner, with its
-wcs resistors at -40 C, leaves 0.632 LSB, so it alone sizes the MSB drivers, and the correction is
-at work there (``correction`` bench) and nowhere among the crossings but once.
-
-The largest endpoint error, 1.20 LSB at ff_passives_wcs, comes mostly from one code: at -0.8 V
-the converter reads 21, 1.12 LSB above the straight line fitted through the 19 inner inputs, and
-that end tilts the endpoint line. Against the fitted line the other 20 codes lie within 0.75 LSB.
-The cause of the code at -0.8 V is not run down. The one correction made among the crossings is
-there too, at 0.56 V, where it gives 856 and the fitted line puts 855.32. That input sits on a
-transition: the crossing's deck cut to two conversions of it alone (run by hand with ngspice, not a
-bench of the project) read 855 and then 856, and the top-plate difference at the last decisions
-was within 0.03 mV of the comparator's threshold there, about -0.29 mV.
+The largest endpoint error is 0.90 LSB (ss_passives_bcs), and the fewest codes left at full scale
+are 16 (ff_cold_high and ss_passives_bcs).
 
 Mismatch
 --------

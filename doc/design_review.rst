@@ -99,10 +99,10 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - The CDAC power budget was ten times the charge drawn, so it would hide a large fault.
      - minor
      - 0.3 uW for the DAC and drivers.
-     - ``power`` prints the reference energy a conversion on its own line: {vref_pj} pJ at tt
-       ({vref_uw} uW; {w1_run}). That is over the 1.5 pJ that the budget allows, since the drawn
-       lines charge their capacitance to the other lines as well (design notes, "Reference
-       energy over the plan's allowance"); the power row holds.
+     - ``power`` prints the reference energy a conversion on its own line: 1.99 pJ at tt (0.40 uW;
+       the sign-off run inside ``.ci/run`` on a clean clone of RUNCOMMIT). That is over the 1.5 pJ
+       that the budget allows, since the drawn lines charge their capacitance to the other lines as
+       well (design notes, "Reference energy over the plan's allowance"); the power row holds.
    * - R12
      - The plan said an unsettled step can only read 0 where 1 was right; either error occurs.
      - minor
@@ -162,58 +162,67 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - The model's sampler table was read 20 ns after smp fell, with hold still low and the b6a
        plates floating. Their tristate's pmos had its gate at vref, so above 0.8 V it was not off
        and the plate drifted, and the model then applied the b6a return a second time: at fast the
-       table bent by 2.77 mV at the ends of the range where the converter's held difference bent
-       by 0.95 mV, and the model gave 61.3 dB SFDR and 57.3 dB SNDR.
+       table bent by 2.77 mV at the ends of the range where the converter's held difference bent by
+       0.95 mV, and the model gave 61.3 dB SFDR and 57.3 dB SNDR.
      - serious
      - The enable complement runs on vdd, so the pmos is off up to 1.0 V. The sampler deck raises
-       hold where the logic does and reads the held difference where the first decision starts;
-       the model starts the b6a plates at vref and applies no return of its own.
-     - ``model`` at every corner ({w1_run}): SNDR {sndr}, SFDR {sfdr} at tt, slow and fast. The
-       SFDR left unmet at tt and fast comes from the sampler's bend and the drawn array's ratio
+       hold where the logic does and reads the held difference where the first decision starts; the
+       model starts the b6a plates at vref and applies no return of its own.
+     - ``model`` at every corner (the sign-off run inside ``.ci/run`` on a clean clone of
+       RUNCOMMIT): SNDR 58.7, 59.7 and 58.7 dB, SFDR 66.6, 75.2 and 67.3 dB at tt, slow and fast.
+       The SFDR left unmet at tt and fast comes from the sampler's bend and the drawn array's ratio
        errors in about equal parts (design notes, "SFDR fell with the drawn array").
    * - W2
-     - The harness said reset is released halfway through the first clock low phase; it is
-       released at 99.8 ns, inside the first high phase.
+     - The harness said reset is released halfway through the first clock low phase; it is released
+       at 99.8 ns, inside the first high phase.
      - minor
      - The comment says the high phase.
      - Reading ``benches/harness.sp``.
    * - W3
      - The agreement bench gave the model a capacitor mismatch draw while the transistors at the
-       corner had none, so the 1 LSB row compared two arrays. On 21 inputs shifted by 0.37 LSB
-       from the bench's own set the largest difference was 1 LSB at slow and at fast.
+       corner had none, so the 1 LSB row compared two arrays. On 21 inputs shifted by 0.37 LSB from
+       the bench's own set the largest difference was 1 LSB at slow and at fast.
      - serious
      - The model takes each group's capacitance from the same netlist as the transistors and the
        agreement bench draws no mismatch; the mismatch stays in the datasheet's long records.
-     - ``agreement`` at every corner ({w1_run}): {agreement}. {w3_heldout}
+     - ``agreement`` at every corner (the sign-off run inside ``.ci/run`` on a clean clone of
+       RUNCOMMIT): 1 LSB at tt, slow and fast. A held-out run of ``agreement`` at slow and fast on
+       the 21 inputs shifted by 0.37 LSB (a copy of the bench with its levels moved, ``signoff
+       sim``, 2026-12-24, the same netlists) still gives 1 LSB at both, at the row's limit: 2 of 21
+       codes differ at slow, and 6 at fast, where the model reads about 0.15 % more gain than the
+       transistors (one code high at five positive inputs, one low at -0.8 V). That gain difference
+       was not run down.
    * - P1
      - The drawn array loads the MSB lines more than the schematic, and the drivers' window at slow
-       is narrow (b8's time constant may move by -4 % to +2 %). A driver row into a fixed load
-       would not see it.
+       is narrow (b8's time constant may move by -4 % to +2 %). A driver row into a fixed load would
+       not see it.
      - serious
      - The b8 and b7 resistors are retuned on the extracted array at slow, each branch on its own:
        b8a 9.2 um, b8b 8.0 um, b7a 21.5 um, b7b 19.5 um (from 14 um and 33 um). The drawn lines
        carry 35 % to 50 % more than the plan's units, not 24 %.
-     - ``settling`` on the whole extracted core ({w1_run}): {settling}, and the least b8 or b7
-       error at slow {msb_least} LSB. ``driver_tau`` in ``signoff/cdac_driver.toml``, the b8 steps
-       into the extracted array: {b8_tau} ns at slow (window 28.6 ns to 30.2 ns).
+     - ``settling`` on the whole extracted core (the sign-off run inside ``.ci/run`` on a clean
+       clone of RUNCOMMIT): 0.058, 0.598 and 0.0020 LSB at tt, slow and fast, and the least b8 or b7
+       error at slow 0.592 LSB. ``driver_tau`` in ``signoff/cdac_driver.toml``, the b8 steps into
+       the extracted array: 29.5 ns at slow (window 28.6 ns to 30.2 ns).
    * - P2
      - Taking Cp from the extracted array alone would leave out the comparator input, the switches
        and the top-level wires, some 28 fF, about 6.6 LSB at the ends of the range.
      - serious
      - Cp is taken from the settled b8 step of the whole extracted core; only the groups'
        capacitances come from the array.
-     - The model's block runs ({w1_run}) give Cp {cp} fF at tt, slow and fast, of which the array's
-       own share is 28.4 fF at tt (``cdac_ratio``); ``agreement`` at every corner as for W3.
+     - The model's block runs (the sign-off run inside ``.ci/run`` on a clean clone of RUNCOMMIT)
+       give Cp 59.9, 60.8 and 59.0 fF at tt, slow and fast, of which the array's own share is 28.4
+       fF at tt (``cdac_ratio``); ``agreement`` at every corner as for W3.
    * - P7
      - A dummy ring under the top plate's TopMetal1 would join its units to the top plate, since
        every MIM needs its TopVia1: about 400 fF of Cp and a full scale near 1.38 Vpp.
      - minor
      - The ring's units have both plates and their own TopMetal1 at vss; the top plate's TopMetal1
        covers the active units only.
-     - ``signoff run signoff/cdac.toml``: LVS matches the 512 active units (the shorted dummies
-       are dropped), and ``cdac_ratio`` prints 28.4 fF from the top plate to everything but the
-       lines, 24.3 fF of it to vss, at tt. ``dc_transfer`` leaves {full_scale} codes at each end at
-       tt, slow and fast.
+     - ``signoff run signoff/cdac.toml``: LVS matches the 512 active units (the shorted dummies are
+       dropped), and ``cdac_ratio`` prints 28.4 fF from the top plate to everything but the lines,
+       24.3 fF of it to vss, at tt. ``dc_transfer`` leaves 17, 18 and 16 codes at each end at tt,
+       slow and fast.
    * - L1
      - All 78 flops were clocked every cycle and the tree had 21 buffers: 23.2 uW at tt, 33 times
        the analog part. Only the 58 port pins got activity from the VCD, and the report counts each
@@ -225,4 +234,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        kit's cell models. The flow prints the report's figure, the figure with each table counted
        once, the clock tree's share and the leakage, and the project's own row holds the report's
        figure at 8 uW.
-     - ``flow`` ({w1_run}): {flow}. ``logic``: {logic}.
+     - ``flow`` (the sign-off run inside ``.ci/run`` on a clean clone of RUNCOMMIT):
+       ``logic_power_uw`` 7.30 uW, 6.06 uW with each table counted once, 2.48 uW in the clock tree,
+       0.08 uW of leakage, 1193 of 1193 pins annotated, 67 flops and 12 clock gates, no violation,
+       setup slack 8.49 ns and hold slack 0.106 ns. ``logic``: failures 0 over 333,407 checks and
+       2,515 conversions, and 0 mismatches in the replay of the trace in Icarus.

@@ -149,8 +149,9 @@ Power at tt, 1.2 V, 27 C and 200 kS/s:
 | Walden figure of merit, P / (2^ENOB fs) with the model's ENOB at tt | 58 fJ per step (6.3 fJ for the analog part alone) | |
 
 Each register group of the logic is clocked only in the cycles that can change it, so the logic
-fell from 23.2 µW to 7.30 µW; the seven registers clocked every cycle, the clock tree and the
-twelve clock gates now take most of it. The activity comes from a trace of the logic bench in
+takes 7.30 µW where it took 23.2 µW with every register clocked every cycle (the sign-off run of
+e9dd8e6); the seven registers clocked every cycle, the clock tree and the twelve clock gates now
+take most of it. The activity comes from a trace of the logic bench in
 continuous conversions, replayed into the routed netlist in Icarus with the kit's cell models and
 delays at tt; the replay must match the trace at every sample, and OpenSTA annotates all 1193 pins
 of the routed design from it. OpenSTA's report counts each flop clock pin's state-independent
