@@ -13,8 +13,9 @@ a sign-off.
 Crossings
 ---------
 
-Run ``make crossings`` on 2026-12-24 at commit 4a9caf4 (``signoff sim -j 6`` on
-``characterisation/crossings.toml``, 19 minutes on 8 cores). It runs each block's shortest bench
+Run ``make crossings`` on 2026-12-24 on the cells and benches of commit 962ec5f, with the
+ratio row's reason that commit 4a9caf4 then added to ``characterisation/crossings.toml``
+(``signoff sim -j 6``, 19 minutes on 8 cores). It runs each block's shortest bench
 (``settling``, ``decision``, ``noise``, ``droop``, ``bootstrap``, and the array's and drivers' own
 ``cdac_ratio`` and ``driver_tau``) and ``dc_transfer`` once at each crossing, with the rows and
 limits of the sign-off configurations. The sign-off corners themselves are tt (tt, 1.20 V, 27 C),
