@@ -38,9 +38,13 @@ layout: $(LAYOUT_GDS)
 layout-%: $(BUILD)/gds/%.gds
 	@true
 
+# The kit's pcell library writes its preprocessed modules under fixed names in the temporary
+# folder, so two klayout runs at once (the planted faults build in parallel) overwrite and delete
+# each other's files. Each run gets a folder of its own.
 $(BUILD)/gds/%.gds: $(ROOT)/layout/%.py $(ROOT)/layout/output.py
 	rm -f $@
-	cd $(ROOT) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py
+	scratch=$$(mktemp -d) && cd $(ROOT) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/$*.py; status=$$?; rm -rf $$scratch; exit $$status
 	@test -f $@ || (echo "klayout made no $@"; false)
 
 # the driver script reads the rhigh sizes from the schematic

@@ -246,23 +246,24 @@ are 16 (ff_cold_high and ss_passives_bcs).
 Mismatch
 --------
 
-Run ``make mismatch`` on 2026-12-24 at tt: ``offset`` over 100 mismatch seeds and
-``dc_transfer`` over 10 (``signoff sim --samples``, ngspice seeds 1 to 100 and 1 to 10, the kit's
-mismatch models), 43 minutes on 8 cores. The summary is
-printed by ``characterisation/mismatch.py`` from the runs' post logs.
+Run ``make mismatch`` on 2026-12-24 at tt on the cells and benches of commit 4a9caf4: ``offset``
+over 100 mismatch seeds and ``dc_transfer`` over 10 (``signoff sim --samples``, ngspice seeds 1 to
+100 and 1 to 10, the kit's mismatch models, which reach the extracted array's units as well), 33
+minutes on 8 cores. The summary is printed by ``characterisation/mismatch.py`` from the runs' post
+logs; for ``dc_transfer`` it stopped, since one seed left no post log (below), and the nine other
+seeds' figures are read from their post logs.
 
 ``offset`` converts two inputs a quarter LSB either side of zero and reads the mid-code
 transition from them, so each seed's offset is known to half an LSB. Over the 100 seeds:
 
-- mean -0.06 LSB, sigma 1.78 LSB (2.8 mV), worst -4.50 LSB (seeds 30, 43 and 50);
-- the ``offset`` row's limit of 8 LSB is 4.5 sigma away.
+- mean +0.02 LSB, sigma 1.98 LSB (3.1 mV), worst +5.50 LSB (seed 12);
+- the ``offset`` row's limit of 8 LSB is 4.0 sigma away.
 
 .. list-table:: offsets of the 100 seeds, counted in half-LSB bins
    :header-rows: 1
 
    * - LSB
-     - -4.5
-     - -3.5
+     - -4.0
      - -3.0
      - -2.5
      - -2.0
@@ -278,23 +279,24 @@ transition from them, so each seed's offset is known to half an LSB. Over the 10
      - 3.0
      - 3.5
      - 4.0
+     - 5.5
    * - seeds
-     - 3
-     - 1
-     - 3
      - 5
-     - 6
+     - 2
+     - 5
      - 3
-     - 9
-     - 14
-     - 14
-     - 12
      - 7
+     - 13
+     - 16
      - 8
+     - 8
+     - 11
+     - 5
+     - 2
+     - 4
      - 3
-     - 7
      - 3
-     - 1
+     - 4
      - 1
 
 ``dc_transfer`` over 10 seeds, each a whole run of the 21 DC inputs with the logic in the loop:
@@ -308,57 +310,68 @@ transition from them, so each seed's offset is known to half an LSB. Over the 10
      - corrections made
      - codes left at full scale
    * - 1
-     - 0.60
-     - 0.60
-     - 0
-     - 20
+     - failed
+     - failed
+     -
+     -
    * - 2
      - 0.60
      - 0.60
      - 0
-     - 18
+     - 16
    * - 3
-     - 0.60
-     - 0.60
-     - 0
-     - 19
+     - 0.70
+     - 1.00
+     - 1
+     - 17
    * - 4
-     - 0.60
-     - 0.60
-     - 0
-     - 20
-   * - 5
-     - 0.75
-     - 0.75
-     - 0
-     - 19
-   * - 6
-     - 0.60
-     - 0.60
-     - 1
-     - 19
-   * - 7
-     - 0.60
-     - 0.60
-     - 0
-     - 19
-   * - 8
-     - 0.60
-     - 0.60
-     - 0
-     - 18
-   * - 9
      - 0.80
      - 0.80
-     - 1
-     - 19
-   * - 10
-     - 0.75
-     - 0.75
      - 0
      - 17
+   * - 5
+     - 1.00
+     - 1.00
+     - 0
+     - 17
+   * - 6
+     - 0.80
+     - 0.80
+     - 0
+     - 14
+   * - 7
+     - 0.40
+     - 0.40
+     - 0
+     - 16
+   * - 8
+     - 0.65
+     - 0.65
+     - 1
+     - 16
+   * - 9
+     - 0.60
+     - 0.60
+     - 0
+     - 17
+   * - 10
+     - 0.60
+     - 0.60
+     - 0
+     - 15
 
-The worst endpoint error is 0.80 LSB (seed 9) against the row's 1.5 LSB, and the fewest codes left
-at full scale are 17 (seed 10) against the row's 1. Every seed reassembled its test stream without a
-mismatch and no conversion subtracted. The two corrections (seeds 6 and 9) left the corrected
-endpoint error equal to the binary one; they were not traced further.
+Seed 1 stopped with "timestep too small" at 60.19 us, in the E0 decision of the conversion of
++0.08 V (the twelfth of the 21 inputs); ngspice wrote no codes after the eleventh conversion, so the
+seed gave no figure. The same deck of seed 1 (the run folder's own ``run.sp``, with its mismatch
+draw) was run again by hand with ngspice at ``reltol=1e-4`` instead of ``1e-3``, outside
+``signoff``: it converted all 21 inputs, with a corrected and binary endpoint error of 0.60 LSB,
+17 codes left at full scale, no correction made and no stream mismatch (``measure.dc_transfer`` on
+its records). The stop is therefore the solver's at the sign-off tolerance, during the E0
+decision; its overdrive there was not read. It is kept here as a failed seed, and the sign-off
+benches keep ``reltol=1e-3``.
+
+Among the nine seeds that ran, the worst endpoint error is 1.00 LSB (seed 5) against the row's
+1.5 LSB, and the fewest codes left at full scale are 14 (seed 6) against the row's 1. Every seed
+reassembled its test stream without a mismatch and no conversion subtracted. At seed 3 the one
+correction took the endpoint error from the binary code's 1.00 LSB to 0.70 LSB; at seed 8 the
+correction left it unchanged.

@@ -270,6 +270,15 @@ Small via pads
    Symptom: M1.d and M2.d (least area). Cause: square pads of 0.29 um are under 0.09 and 0.144 um2.
    Fix: Metal1 pads of 0.35 um by 0.29 um and Metal2 pads of 0.29 um by 0.5 um in the via stacks.
 
+Two layout builds at once
+   Symptom: in the first clean-clone CI run of the drawn drivers, the planted fault
+   ``slow_msb_rise`` failed to build: klayout stopped with "No such file or directory:
+   '/tmp/via_stack_code_pre.py'", while the fault ``slow_b7_rise`` redrew the drivers in its own
+   copy at the same time. Cause: the kit's pcell library writes its preprocessed modules under
+   fixed names in the temporary folder and deletes them after loading, so two klayout runs
+   remove each other's files. Fix: the Makefile gives every klayout run a temporary folder of its
+   own (``TMPDIR``); two copies redrawing the drivers and a third the comparator at once all built.
+
 Layout rule script
 ------------------
 
@@ -325,6 +334,13 @@ Slow transients
    at tt (``signoff run``, 8 cores shared). In an earlier run of ``dc_transfer`` at tt the kit
    inverters on the 36 DAC lines took about a third of the time, but they stand for the logic's
    output stage and stay.
+
+A mismatch seed stopped the solver
+   Symptom: in ``make mismatch`` on the drawn core, ``dc_transfer`` at seed 1 stopped with
+   "timestep too small" at 60.19 us, in the E0 decision of the conversion of +0.08 V. Cause: the
+   solver at ``reltol=1e-3``; the same deck at ``reltol=1e-4`` converted all 21 inputs with a
+   0.60 LSB endpoint error. Fix: none in the benches, which keep ``reltol=1e-3`` for their run
+   time; the seed stands as failed in the characterisation record.
 
 Real-number model and its parameters
 ------------------------------------

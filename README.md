@@ -199,7 +199,13 @@ array's ratio row. `doc/datasheet.rst` is generated from this run and the model 
 ngspice devices are silent in transient, so the noise figure is an estimate from `.noise` over
 the comparator's integration phase. The bootstrap's largest device voltage, 1.337 V at fast, is
 the edge of smp coupling onto nodes held at the 1.32 V supply; it stands unmet in
-`signoff/pending` after three attempts. CROSSINGS_SUMMARY `signoff/pending` lists every row
+`signoff/pending` after three attempts. The crossings of the supply,
+temperature and process ranges and the mismatch sweep (`make crossings`, `make mismatch`,
+2026-12-24, on the drawn core) are recorded in `doc/characterisation.rst`: every block works at
+every crossing, the bootstrap row misses at the four with a 1.32 V supply (worst 1.337 V), the
+offset over 100 seeds has a sigma of 1.98 LSB and a worst case of 5.5 LSB, and of the ten
+`dc_transfer` seeds one stopped the solver at the sign-off tolerance (it converts at a tighter
+one) and nine have an endpoint error of 1.00 LSB or less. `signoff/pending` lists every row
 that is not met, with its reason, and the run ends SIGNOFF OPEN.
 
 ## Use
