@@ -100,7 +100,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - minor
      - 0.3 uW for the DAC and drivers.
      - ``power`` prints the reference energy a conversion on its own line: 1.99 pJ at tt (0.40 uW;
-       the sign-off run inside ``.ci/run`` on a clean clone of RUNCOMMIT). That is over the 1.5 pJ
+       the sign-off run inside ``.ci/run`` on a clean clone of 377796b). That is over the 1.5 pJ
        that the budget allows, since the drawn lines charge their capacitance to the other lines as
        well (design notes, "Reference energy over the plan's allowance"); the power row holds.
    * - R12
@@ -169,7 +169,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        hold where the logic does and reads the held difference where the first decision starts; the
        model starts the b6a plates at vref and applies no return of its own.
      - ``model`` at every corner (the sign-off run inside ``.ci/run`` on a clean clone of
-       RUNCOMMIT): SNDR 58.7, 59.7 and 58.7 dB, SFDR 66.6, 75.2 and 67.3 dB at tt, slow and fast.
+       377796b): SNDR 58.7, 59.7 and 58.7 dB, SFDR 66.6, 75.2 and 67.3 dB at tt, slow and fast.
        The SFDR left unmet at tt and fast comes from the sampler's bend and the drawn array's ratio
        errors in about equal parts (design notes, "SFDR fell with the drawn array").
    * - W2
@@ -186,7 +186,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - The model takes each group's capacitance from the same netlist as the transistors and the
        agreement bench draws no mismatch; the mismatch stays in the datasheet's long records.
      - ``agreement`` at every corner (the sign-off run inside ``.ci/run`` on a clean clone of
-       RUNCOMMIT): 1 LSB at tt, slow and fast. A held-out run of ``agreement`` at slow and fast on
+       377796b): 1 LSB at tt, slow and fast. A held-out run of ``agreement`` at slow and fast on
        the 21 inputs shifted by 0.37 LSB (a copy of the bench with its levels moved, ``signoff
        sim``, 2026-12-24, the same netlists) still gives 1 LSB at both, at the row's limit: 2 of 21
        codes differ at slow, and 6 at fast, where the model reads about 0.15 % more gain than the
@@ -201,7 +201,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        b8a 9.2 um, b8b 8.0 um, b7a 21.5 um, b7b 19.5 um (from 14 um and 33 um). The drawn lines
        carry 35 % to 50 % more than the plan's units, not 24 %.
      - ``settling`` on the whole extracted core (the sign-off run inside ``.ci/run`` on a clean
-       clone of RUNCOMMIT): 0.058, 0.598 and 0.0020 LSB at tt, slow and fast, and the least b8 or b7
+       clone of 377796b): 0.058, 0.598 and 0.0020 LSB at tt, slow and fast, and the least b8 or b7
        error at slow 0.592 LSB. ``driver_tau`` in ``signoff/cdac_driver.toml``, the b8 steps into
        the extracted array: 29.5 ns at slow (window 28.6 ns to 30.2 ns).
    * - P2
@@ -210,7 +210,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - serious
      - Cp is taken from the settled b8 step of the whole extracted core; only the groups'
        capacitances come from the array.
-     - The model's block runs (the sign-off run inside ``.ci/run`` on a clean clone of RUNCOMMIT)
+     - The model's block runs (the sign-off run inside ``.ci/run`` on a clean clone of 377796b)
        give Cp 59.9, 60.8 and 59.0 fF at tt, slow and fast, of which the array's own share is 28.4
        fF at tt (``cdac_ratio``); ``agreement`` at every corner as for W3.
    * - P7
@@ -234,7 +234,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        kit's cell models. The flow prints the report's figure, the figure with each table counted
        once, the clock tree's share and the leakage, and the project's own row holds the report's
        figure at 8 uW.
-     - ``flow`` (the sign-off run inside ``.ci/run`` on a clean clone of RUNCOMMIT):
+     - ``flow`` (the sign-off run inside ``.ci/run`` on a clean clone of 377796b):
        ``logic_power_uw`` 7.30 uW, 6.06 uW with each table counted once, 2.48 uW in the clock tree,
        0.08 uW of leakage, 1193 of 1193 pins annotated, 67 flops and 12 clock gates, no violation,
        setup slack 8.49 ns and hold slack 0.106 ns. ``logic``: failures 0 over 333,407 checks and

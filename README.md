@@ -52,8 +52,9 @@ holds the wires between the blocks as estimated loads:
 | each b6a line | 4 fF | the array's edge to the bootstrap's second switch |
 
 The array's lines leave its bottom edge on Metal2 at x = 5.92 um + k 4.2 um, and the drivers'
-outputs reach their top edge on Metal3 at x = 2.10 um + k 4.2 um, so the drivers sit 3.82 um to
-the right under the array and a Via2 joins each pair without a wire.
+outputs reach their top edge on Metal3 at x = 2.10 um + k 4.2 um, so the drivers' cell sits under
+the array with its left edge 3.82 um right of the array's, and a Via2 joins each pair without a
+wire.
 
 ## Model
 
@@ -92,7 +93,7 @@ frequency is not in the model.
 ## Results
 
 Every figure below comes from the sign-off run of `signoff/nicmonsar.toml` inside `.ci/run` on a
-clean clone of commit RUNCOMMIT on 2026-12-24. The comparator, the array and the drivers are
+clean clone of commit 377796b on 2026-12-24. The comparator, the array and the drivers are
 simulated from their extracted layouts (Magic, capacitance only) in every bench that holds them,
 and the model takes its block parameters from those netlists; the bootstraps and the kit's
 standard cells are simulated from their schematics, with the estimated top-level wires of
@@ -230,7 +231,15 @@ of `requirements.txt`.
 | `make crossings` | outside CI: each block's shortest bench and `dc_transfer` at the crossings of the supply, temperature and process ranges (`characterisation/crossings.toml`) |
 | `make mismatch` | outside CI: `offset` over 100 mismatch seeds and `dc_transfer` over 10 at tt, with a summary |
 
-`.ci/run` installs what the project uses and runs `make test`. CI_TIMES
+`.ci/run` installs what the project uses and runs `make test`. On 2026-12-24 the whole of
+`.ci/run` on a clean clone of commit 377796b, with an empty HOME, took 23 minutes on 8 cores
+(18:51 to 19:14 UTC), 22 of them in the converter's sign-off run (18 for its rows, 4 for its
+planted faults); the three drawn blocks' own configurations took under half a minute together. By
+the times of its run folders, the 32 conversions of `sine` took about 14 minutes, `agreement` 12
+minutes at each corner, `dc_transfer` 10, `correction` 8, the `flow` bench 3.4 and `model` 2.3.
+It ended as it should: the comparator, the array and the drivers SIGNOFF PASS, the converter
+SIGNOFF OPEN with 22 of its 23 items met (bootstrap_voltage open), and all five planted faults
+caught.
 
 ## Files
 
