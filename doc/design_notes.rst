@@ -140,6 +140,10 @@ Code-dependent kick
    +0.8 V (``dc_transfer`` at tt, extracted comparator). The b6a tristate's sizes made no
    difference in two variants tried.
 
+The notes below on the drawn array come from ``signoff sim`` runs of ``driver_tau`` and
+``settling`` on 2026-12-24, with the comparator, the array and the drivers extracted from their
+layouts, and from the clean-clone CI run of 377796b where they name it.
+
 MSB lines loaded 35 % to 50 % more by the drawn array
    Symptom: with the drawn array extracted, ``driver_tau`` at slow gave the b8 steps 43.8 ns
    (fall) and 48.1 ns (rise), 4.3 and 6.3 LSB left at the decision, and the b7 steps 58 ns and
@@ -167,7 +171,8 @@ b7 left shorter in a conversion than alone
 
 Reference energy over the plan's allowance
    Symptom: ``power`` at tt drew 1.99 pJ a conversion from vref with the array and drivers
-   extracted, against 1.12 pJ on their schematics and the plan's allowance of 1.5 pJ (0.3 uW at
+   extracted (sign-off run inside ``.ci/run`` on a clean clone of 377796b), against 1.12 pJ on
+   their schematics (sign-off run of e9dd8e6) and the plan's allowance of 1.5 pJ (0.3 uW at
    200 kS/s). Cause: each drawn line carries more than its units' capacitance to the top plate,
    35 % more on b8a and twice as much on b5a (``cdac_ratio`` at tt), mostly to the other lines,
    and each switching line charges that capacitance from vref as well. Fix: none.
