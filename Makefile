@@ -15,7 +15,7 @@ MODEL_BENCH := $(MODEL_DIR)/model_bench
 MODEL_SOURCES := $(ROOT)/model/model_bench.sv $(ROOT)/model/adc_model.sv $(DESIGN) $(CLOCK_GATE_MODEL)
 VERILATOR_LINT := -Wall -Wno-DECLFILENAME -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-UNUSEDSIGNAL -Wno-ZERODLY -Wno-SYNCASYNCNET
 
-.PHONY: all cosim model cdac layout layout-rules test test-python logic flow test-cosim signoff sine crossings mismatch datasheet clean
+.PHONY: all cosim model cdac layout layout-rules test test-python logic flow test-cosim signoff sine crossings mismatch datasheet sfdr-sources clean
 
 all: cosim model cdac layout
 
@@ -94,7 +94,7 @@ $(MODEL_BENCH): $(MODEL_SOURCES)
 logic:
 	cd $(ROOT) && python3 benches/logic/run.py --trace $(BUILD)/logic/trace.txt
 
-# the stock OpenROAD flow of sar_logic and its figures
+# the stock OpenROAD flow of sar_logic, the recovery bench on its routed netlist, and its figures
 flow:
 	cd $(ROOT) && python3 flow/run_flow.py
 
@@ -125,6 +125,11 @@ RUN_NAME ?= the sign-off run in $(RUN)
 
 datasheet: model
 	cd $(ROOT) && python3 -m characterisation.datasheet $(RUN) "$(RUN_NAME)"
+
+# the model's SFDR with the sampler's bend and the array's ratio errors taken out one at a time, and
+# each bit's weight error, from the block parameters of a whole sign-off run
+sfdr-sources: model
+	cd $(ROOT) && python3 -m characterisation.sfdr_sources $(RUN) tt slow fast
 
 clean:
 	rm -rf $(COSIM_DIR) $(MODEL_DIR) $(BUILD)/logic $(BUILD)/flow $(BUILD)/gds

@@ -6,9 +6,10 @@
 
 .param tclk = {1 / 2.8meg}
 .param tconv = {14 * tclk}
-* first rising clock edge, and the first edge of a conversion's cycle 0 after reset
+* first rising clock edge; reset is released after it, the synchroniser takes the next two
+* edges and the third enters cycle 0 of the first conversion
 .param tedge = 10.5n
-.param tstart = {tedge + tclk}
+.param tstart = {tedge + 3 * tclk}
 
 * supplies
 vdda vdda 0 {vdd}

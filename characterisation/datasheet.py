@@ -28,7 +28,7 @@ CYCLES = 2039
 RAMP_CONVERSIONS = 65536
 
 LOGIC_ROWS = {"logic_bench", "logic_reset", "stream_reassembly", "correction_adds_only"}
-FLOW_ROWS = {"route_violations", "setup_slack", "hold_slack"}
+FLOW_ROWS = {"route_violations", "setup_slack", "hold_slack", "logic_power", "logic_recovery"}
 MODEL_ROWS = {"sndr", "sfdr"}
 EXTRACTED_ROWS = {"decision_time", "comparator_noise"}
 
@@ -83,14 +83,14 @@ def source(row):
     if name in LOGIC_ROWS:
         return "logic bench around the model, one run without corners"
     if name in FLOW_ROWS:
-        return "routed logic, one run timed at slow and fast"
+        return "routed logic, timed at slow and fast, power and recovery at tt"
     if name in EXTRACTED_ROWS:
         return "extracted comparator"
     if name == "bootstrap_voltage":
         return "bootstrap schematic"
     if name in ("settling_error", "msb_settling_used"):
-        return "driver and CDAC schematics, extracted comparator as load"
-    return "transistors, comparator extracted, other blocks schematic"
+        return "whole core, comparator, array and drivers extracted"
+    return "transistors, comparator, array and drivers extracted, bootstraps schematic"
 
 
 def limit(row):
@@ -274,7 +274,8 @@ def main(run_folder, run_name):
 
     template = (DOC / "datasheet.rst.in").read_text()
     logic = figures(bench_log(run_folder, "flow", "tt"))
-    for name in ("logic_power_uw", "logic_power_counted_once_uw", "clock_tree_power_uw"):
+    for name in ("logic_power_uw", "logic_power_counted_once_uw", "clock_tree_power_uw", "logic_power_floor_uw",
+                 "logic_power_test_uw"):
         if name not in logic:
             raise DatasheetError(f"the flow bench printed no {name}")
     analog = table["power"]["tt"]
@@ -289,7 +290,8 @@ def main(run_folder, run_name):
         sndr_worst=table["sndr"][worst], sndr_tt=table["sndr"]["tt"], enob_tt=enob,
         sndr_plain=model_figures.get("sndr_without_correction_db", float("nan")),
         analog_uw=analog, logic_uw=logic["logic_power_uw"], logic_once_uw=logic["logic_power_counted_once_uw"],
-        clock_tree_uw=logic["clock_tree_power_uw"], total_uw=total, walden_fj=walden, walden_analog_fj=walden_analog,
+        clock_tree_uw=logic["clock_tree_power_uw"], floor_uw=logic["logic_power_floor_uw"],
+        test_uw=logic["logic_power_test_uw"], total_uw=total, walden_fj=walden, walden_analog_fj=walden_analog,
         dnl_max=np.max(np.abs(dnl)), inl_max=np.max(np.abs(inl)),
         spectrum_sndr=spectrum.sndr_db, spectrum_sfdr=spectrum.sfdr_db,
         tau_b8=nominal, tau_b7=parameters["tau_b7_ns"],

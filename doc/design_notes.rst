@@ -416,12 +416,9 @@ The input read on the pins
 
 SFDR fell with the drawn array
    Symptom: the model's SFDR at tt fell from 72.3 dB on the schematic array to 66.6 dB with the
-   array extracted. Cause: two third-harmonic sources of about the same size. With a straight
-   sampler transfer (the line through its inner inputs) the model gives 73.3 dB, with ideal group
-   ratios 69.8 dB, and with both 78.7 dB (the parameters of the tt block run, changed one at a
-   time). The drawn groups are within 0.04 LSB of their ratios, but their errors fall in a
-   smooth pattern over the weights. Fix: none. SFDR is a stretch row and stays unmet at tt and
-   fast.
+   array extracted. Cause: two third-harmonic sources, of which the sampler's bend near the ends
+   of the range is the larger. An earlier version of this note gave them as equal. SFDRTEXT
+   Fix: none. SFDR is a stretch row and stays unmet at tt and fast.
 
 Logic and flow
 --------------
@@ -452,7 +449,8 @@ Every register clocked every cycle
 Reset values in Verilator
    Symptom: the logic bench failed with "outputs not at their reset values". Cause: a reset held
    low from time zero gives Verilator no edge, and the gated registers saw no clock during reset.
-   Fix: the clock gates are open while reset is held.
+   Fix: the clock gates were held open while reset was low. That fix was itself a fault (below,
+   "Slices out of phase after a disturbance") and is gone.
 
 A split vector driven from several clocks
    Symptom: Verilator's MULTIDRIVEN warning on the dac lines. Cause: slices on different gated
@@ -478,3 +476,74 @@ Clock tree power
 Supply ports counted as pins
    Symptom: 1223 of 1225 pins annotated. Cause: the count held the VDD and VSS ports. Fix:
    supply ports are left out of the count.
+
+Logic recovery and power
+------------------------
+
+These notes come from the logic bench, the recovery bench and runs of ``flow/run_flow.py`` on
+2026-12-24 and 2026-12-25, on the routed logic at tt unless a note says otherwise.
+
+Slices out of phase after a disturbance
+   Symptom: forcing both a halves of one weight low once left that slice out of phase in every
+   later conversion (RTL), and on the routed netlist a release of rst_n 0.32 ns to 1.00 ns before a
+   rising edge locked up to 8 slices. Cause: a slice told its decision edge from its eoc edge by
+   its own a halves, and the gates held open by reset passed the release edge while their flops
+   had already left reset. Fix: a slice takes cmp at its own decision only and returns to rest on
+   every other edge where it is clocked, and rst_n is released through a two-flop synchroniser, so
+   every other flop leaves reset on a clock edge. The recovery bench finds no wrong conversion
+   after 40 release instants and one upset of each of the 53 flops.
+
+The synchroniser seen from Verilator
+   Symptom: the Icarus replay of the logic bench's trace differed from it at 356 ns and 534 ns,
+   with the n dummy's line low during reset. Cause: Verilator has no unknown value, so the
+   synchroniser starts at 0 and the reset edge at time zero does not reach the registers behind
+   it; they take their reset values at the clock edges of the reset instead, by the second rising
+   edge. Starting every variable at ones (``+verilator+rand+reset+1``) broke the bench's own
+   variables, and ``--x-initial-edge`` fired the bench's edge triggers at time zero. Fix: the
+   register groups with a rest state are clocked while reset holds the counter at its after-reset
+   code, and the trace's output samples start at the second rising edge.
+
+A comment read as a pragma
+   Symptom: Verilator stopped with BADVLTPRAGMA on a comment of the logic bench. Cause: a comment
+   whose first word is the tool's name is read as a directive. Fix: the comment was reworded.
+
+A forced pin that reached other cells
+   Symptom: forcing one flop's D pin in Icarus also changed the cells that share its net. Cause:
+   Icarus forces the whole net when one port on it is forced. Fix: the recovery bench writes a copy
+   of the netlist in which each flop's D and CLK pins hang on a zero-delay wire of their own, and
+   forces that wire alone.
+
+Icarus and the bench's checks
+   Symptom: a bottom-plate check reported every plate unknown, and a conversion's list of faults
+   came out wrong. Cause: Icarus 13 reports ``$isunknown`` of a vector wider than 64 bits as unknown,
+   and mishandles a conditional operator on strings. Fix: an XOR reduction compared with x, and a
+   small function that joins the list.
+
+A planted fault that stopped the flow
+   Symptom: the slice fault, written as the old return from the a halves alone, failed the logic
+   bench behind the trace, so the flow stopped before its recovery bench. Cause: the slices'
+   gates now pass the edges of the after-reset codes, where the faulty slice, at rest, took cmp
+   and ran out of phase from the first conversion on. Fix: the patch also restores the old gate
+   enable, which passed decisions and eoc alone, so normal conversions are unchanged and only the
+   recovery bench sees the fault (48 wrong conversions).
+
+Logic power, first attempt
+   Symptom: 6.06 uW with the recovery changes, the 16 redundant flops dropped and hold, eoc, smp
+   and the synchroniser gated (6.89 uW before). Cause: a five-buffer tree on clk (0.89 uW) and the
+   gates (1.3 uW) remained. Change: CTS kept off every gated net of 8 flops or fewer, no port
+   buffers, and cmp and rst_n without hold cells.
+
+Logic power, second attempt
+   Symptom: 4.99 uW, at the row's limit. Cause: the counter's flops (0.8 uW) and the gates' idle
+   cost remained. Change: a Gray-coded counter, the slices in pairs on 4 gates, E1 and E0 kept off
+   the adder outside eoc, and the root's sinks split into groups of 8 behind one ``sg13g2_buf_1``
+   each (2 buffers where CTS built 5).
+
+Logic power, third attempt
+   Symptom: 4.77 uW to 4.81 uW over the runs of this attempt, which differed in how the counter
+   is decoded; the RTL as it stands gives 4.81 uW, with a floor of 2.60 uW.
+   Cause: ABC fans the counter's lowest bit and cmp out to about 25 loads each, which takes fanout
+   buffers (0.34 uW), and the gates' idle and enable cost is about 0.94 uW. Change: the counter's
+   upper two bits behind a gate, and the synchroniser's and the code's gates clocked from the hold
+   and eoc gate. Fix: 4.81 uW meets the
+   row at 5 uW; the aim of 4 uW is not reached.

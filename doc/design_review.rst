@@ -5,7 +5,11 @@ The plan was reviewed before design work. Each finding is a concrete case worked
 by hand, with short models and with single-device runs, before the circuits existed. A second
 review, by reading the plan and the specification, later added one case (S1), and a review of the
 landed design added three (V1 to V3). A review of the built specification added W1 to W3 and L1,
-and a review of the plan to draw the rest of the core added P1, P2 and P7. The table keeps
+and a review of the plan to draw the rest of the core added P1, P2 and P7. A review of the drawn
+array and the gated logic added X1 to X6, and a review of the logic plan for recovery and
+power-down added Q1, Q3 and Q4. The same two reviews found X7 (the top-plate parasitic's
+dependence on the held difference), Q2 and Q5 (power-down), which belong to later work on the
+sampler and the power-down and are not in the table yet. The table keeps
 each finding, the case that failed, the fix, and the test or run that covers it now. A run that
 belongs to a part not built yet is named as such, and the part stands in ``signoff/pending``.
 
@@ -33,7 +37,8 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        two sub-nanosecond paths.
      - serious
      - An SR latch in the comparator holds the decision through reset. The clock gate is the
-       kit's cell, instantiated by name. cmp gets a minimum input delay of 0 in the flow.
+       kit's cell, instantiated by name. cmp got a minimum input delay of 0 in the flow, and since
+       X4 half a period plus 1 ns, because it changes only in the low half.
      - Whole-converter benches on transistors (``dc_transfer``, ``sine``, ``offset``,
        ``power``), and the flow's hold slack at fast with cmp at a minimum input delay of 0
        (``flow``, 0.119 ns on the routed logic, in the sign-off run inside ``.ci/run`` on a clean
@@ -239,3 +244,107 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        0.08 uW of leakage, 1193 of 1193 pins annotated, 67 flops and 12 clock gates, no violation,
        setup slack 8.49 ns and hold slack 0.106 ns. ``logic``: failures 0 over 333,407 checks and
        2,515 conversions, and 0 mismatches in the replay of the trace in Icarus.
+   * - X1
+     - A dac slice told its decision edge from its eoc edge by its own a halves. Once both were low
+       after a decision, or the slice saw an edge outside its two cycles, it returned to rest at its
+       decision and took cmp at eoc in every later conversion, until the next reset: both a halves
+       of weight 5 forced low once left it out of phase in 100 of the next 100 conversions (RTL). On
+       the routed netlist at tt, rst_n released 0.32 ns to 1.00 ns before a rising edge locked 1 to
+       8 slices, because reset held every gate open and a gate passed that edge while its flops had
+       already left reset. The constraints treated rst_n as synchronous.
+     - serious
+     - A slice takes cmp at its own decision only, keeps its value at its partner's decision, and
+       returns to rest on every other edge where it is clocked (eoc, and the codes 14 and 15 of the
+       counter). rst_n clears a two-flop synchroniser asynchronously and is released through it on
+       clk, so every other register leaves reset on a clock edge. The constraints bound rst_n's own
+       path and time the recovery and removal of the synchroniser's output.
+     - ``logic_recovery`` in the flow bench: 0 wrong conversions after 40 release instants over a
+       clock period (10 of them inside 1 ns before a rising edge) and one upset of each of the 53
+       flops of the routed netlist, 279 conversions checked. The planted fault
+       ``slice_rest_from_halves``, the slice as it was, leaves 48 wrong (the sign-off run inside
+       ``.ci/run`` on a clean clone of CICOMMIT).
+   * - X2
+     - ``in_reset``, a workaround for Verilator, drove all eleven gate enables from rst_n in the
+       silicon, and a lint waiver hid it.
+     - minor
+     - No register group's gate enable depends on reset (the synchroniser's gate takes its own
+       second flop). While reset holds the counter at its after-reset code, the
+       register groups with a rest state are clocked and reach it at a clock edge, which Verilator
+       needs as well, since it sees no reset edge through the synchroniser. The logic bench gives
+       rst_n an edge at time zero.
+     - The logic bench lints the design alone with every Verilator warning and no waiver, and its
+       self-checks, reset test and replays are clean (``logic``, same run).
+   * - X3
+     - No run disturbed the logic. The reset test counted unknown outputs on the RTL only, nothing
+       varied the reset release or upset a routed register, and the replay kept tst_en low, so the
+       test path never ran at gate level.
+     - minor
+     - The recovery bench (``benches/logic/recovery.py``) on the routed netlist with the kit's cell
+       models and tt delays, and a second replay, of a trace with tst_en high, that must match.
+     - ``flow``: the recovery figures as for X1, and both replays match their traces in 14,037 of
+       14,037 output samples (same run). An upset of the synchroniser's first flop stays until the
+       next reset, since the released second flop keeps the synchroniser's gate closed; it changes
+       no output, and the bench counts no wrong conversion from it.
+   * - X4
+     - Of 7.30 uW, the root tree and the 12 gates took about 1.9 uW, the trees that CTS built under
+       each gate 0.44 uW, combinational logic 1.28 uW and hold cells on cmp, rst_n and tst_en
+       0.09 uW. 16 flops held the complements of others, and cmp had a minimum input delay of 0.
+     - serious
+     - Each b half is the complement of the other side's a half (16 flops fewer). hold and eoc sit
+       behind a gate open in cycles 13, 0 and 1, smp behind a gate on the inverted clock open in
+       cycles 0 and 1, and the synchroniser stops once it has released. The counter counts in a
+       Gray code with its two upper bits behind a gate, the slices are gated in pairs, and the
+       synchroniser's and the code's gates take their clock from the hold and eoc gate. CTS builds
+       no tree under a gate that drives 8 flops or fewer, and the root's sinks hang on two
+       ``sg13g2_buf_1``. The ports have no buffers, cmp's minimum input delay is half a period plus
+       1 ns, and E1 and E0 reach the adder only at eoc.
+     - ``logic_power`` at 5 uW (own row, tightened from 8 uW): 4.81 uW at tt, with 53 flops and 12
+       clock gates, no violation, setup slack 8.68 ns and hold slack 0.105 ns (``flow``, same run).
+   * - X5
+     - OpenSTA adds the default internal power table on top of the state-dependent ones also on the
+       gates' GATE pins, flop D pins and some select pins, and on all 67 flop clock pins, where the
+       README spoke of 14.
+     - minor
+     - In the counted-once figure every such default table covers only the states that no
+       conditional table covers, or is dropped where they cover all; the README names the pins.
+     - ``flow`` prints ``logic_power_counted_once_uw`` (3.88 uW) and lists the pins in its log
+       (same run); ``tests/test_flow.py`` checks the tables on a small Liberty of known energies.
+   * - X6
+     - The README gave the SFDR miss two sources of about equal size and the array's ratio errors as
+       0.04 LSB. A bit's weight adds its a and b halves, so its error is larger than a group's,
+       and the sampler's bend is the larger of the two sources.
+     - minor
+     - The README and the design notes give the sampler as the larger source and the ratio errors
+       per bit.
+     - The model with one parameter changed at a time (design notes, "SFDR fell with the drawn
+       array").
+   * - Q1
+     - The synchroniser moves the first conversion two edges later. With the harness taking the
+       first edge after the release as cycle 0, ``conversions.inc`` would read each code 1.5 cycles
+       before its eoc, ``offset``'s first decision would fall in tracking and the logic bench would
+       expect the first eoc two edges early.
+     - serious
+     - Cycle 0 of the first conversion is the third rising edge after rst_n rises. The harness's
+       tstart and the logic bench's count start there.
+     - ``dc_transfer``, ``sine``, ``offset``, ``power`` and ``correction`` convert from the first
+       conversion on, and the logic bench checks the outputs at their reset values on the two
+       edges of the synchroniser and the first eoc 14 edges after the third (same run). The
+       recovery bench finds cycle 0 at the third edge after every one of its 40 releases.
+   * - Q3
+     - The test register was clocked while it held a one, so a frame shifted on any edge, not only
+       in a running conversion, and a frame loaded anywhere but eoc would be built from lines at
+       rest.
+     - serious
+     - tst_en is sampled and a frame loaded at eoc alone, and the register shifts only on the edges
+       that leave cycles 0 to 12.
+     - The logic bench checks tst_out in every cycle, with tst_en toggled mid-frame both ways, and
+       the replay with tst_en high matches at gate level; the recovery bench counts a one on
+       tst_out outside a frame as a wrong conversion (same run).
+   * - Q4
+     - A 4 uW row lay below what the kept registers cost in the report's accounting: the
+       synchroniser, smp, hold and eoc clocked every cycle and at least six idle gates add about
+       1.2 uW to the 2.6 uW floor before any combinational logic.
+     - serious
+     - The registers as in X4, and the row at 5 uW with the floor of the kept registers and gates
+       printed beside the figure.
+     - ``flow``: ``logic_power_uw`` 4.81 uW and ``logic_power_floor_uw`` 2.60 uW (same run).

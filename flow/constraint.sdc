@@ -21,9 +21,18 @@ set_output_delay -max [expr {0.2 * $period}] -clock clk $host_outputs
 set_output_delay -min 0 -clock clk $host_outputs
 
 # the comparator decides within 25 ns after cmp_clk rises at the falling edge, and its SR latch holds
-# the decision through the reset at the rising edge, so the earliest change is taken at the edge
+# the decision through the reset at the rising edge, so cmp changes only in the low half. Its
+# shortest decision is taken as 1 ns. The README gives 2.83 ns at 1 mV at slow, and the model's
+# parameters at tt 1.97 ns at 1 mV less 0.125 ns for each factor of e in overdrive, which leaves
+# 1.13 ns at 0.8 V; cmp_clk's own path from the falling edge covers what fast takes off that.
 set_input_delay -max [expr {0.5 * $period + 30}] -clock clk [get_ports cmp]
-set_input_delay -min 0 -clock clk [get_ports cmp]
+set_input_delay -min [expr {0.5 * $period + 1}] -clock clk [get_ports cmp]
+
+# rst_n is asynchronous all the same: it clears the synchroniser's flops, and every other flop is
+# cleared by the synchroniser's output, whose recovery and removal are timed on clk. Its own path
+# is bounded to half a period, and its removal is not timed.
+set_max_delay [expr {0.5 * $period}] -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
 
 # the CDAC and the comparator settle in the rest of the half cycle, so every analog output must
 # switch within 10 ns of the clock edge that launches it

@@ -9,7 +9,13 @@ import sys
 import time
 from pathlib import Path
 
+import liberty
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+
+import recovery  # noqa: E402
+
 FLOW = ROOT / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -29,11 +35,12 @@ else:
     WORK = ROOT / "build" / "flow" / "work"
 RESULTS = WORK / "orfs" / "results" / "ihp-sg13g2" / "sar_logic" / "base"
 
-# switching activity: the logic bench's trace with tst_en low (Verilator, real-number model), replayed
-# into the routed netlist with the kit's cell models and the cells' delays at tt (Icarus)
+# switching activity: the logic bench's traces with tst_en low and high (Verilator, real-number
+# model), replayed into the routed netlist with the kit's cell models and the cells' delays at tt
+# (Icarus)
 ACTIVITY = WORK / "activity"
-TRACE = ACTIVITY / "trace.txt"
-VCD = ACTIVITY / "sar_logic.vcd"
+TRACES = {"normal": ACTIVITY / "trace.txt", "test": ACTIVITY / "test_trace.txt"}
+VCDS = {mode: ACTIVITY / f"sar_logic_{mode}.vcd" for mode in TRACES}
 VCD_SCOPE = "replay_bench/dut"
 REPLAY_BENCH = ROOT / "benches" / "logic" / "replay_bench.sv"
 
@@ -192,55 +199,16 @@ def replay_delays(source, target):
     return len(cells)
 
 
-def clock_tables_once(source, target):
-    """Writes the Liberty with the state-independent internal power table dropped from every clock
-    pin that also has state-dependent ones, so that each pin's energy is counted once. The kit's
-    Liberty opens each group at the end of a line and closes it on a line of its own."""
-    lines = source.read_text().splitlines(keepends=True)
-    stack = [{"header": "", "own": [], "children": []}]
-    for index, line in enumerate(lines):
-        stripped = line.strip()
-        if stripped.endswith("{"):
-            stack.append({"header": stripped, "first": index, "own": [], "children": []})
-        elif stripped.startswith("}"):
-            group = stack.pop()
-            group["last"] = index
-            stack[-1]["children"].append(group)
-        else:
-            stack[-1]["own"].append(stripped)
-    if len(stack) != 1:
-        raise FlowError(f"{source} has unbalanced braces")
-
-    dropped = []
-
-    def visit(group):
-        own = " ".join(group["own"])
-        if group["header"].startswith("pin") and re.search(r"\bclock\s*:\s*true\b", own):
-            tables = [child for child in group["children"] if child["header"].startswith("internal_power")]
-            plain = [table for table in tables if not any(re.match(r"when\s*:", line) for line in table["own"])]
-            if plain and len(plain) < len(tables):
-                dropped.extend(range(table["first"], table["last"] + 1) for table in plain)
-        for child in group["children"]:
-            visit(child)
-
-    visit(stack[0])
-    if not dropped:
-        raise FlowError(f"{source} has no clock pin with both kinds of internal power table")
-    gone = set().union(*map(set, dropped))
-    target.write_text("".join(line for index, line in enumerate(lines) if index not in gone))
-    return len(dropped)
-
-
 def make_activity():
     # the logic bench keeps its run folder in SIGNOFF_DIR, so it is given a folder of its own
     bench = ACTIVITY / "bench"
     bench.mkdir(parents=True)
     text = run("activity_trace", [sys.executable, str(ROOT / "benches" / "logic" / "run.py"),
-                                  f"--trace={TRACE}"], env={"SIGNOFF_DIR": str(bench)}, cwd=ROOT)
+                                  f"--trace={TRACES['normal']}", f"--test-trace={TRACES['test']}"],
+               env={"SIGNOFF_DIR": str(bench)}, cwd=ROOT)
     for name in ("failures", "replay_mismatches"):
         if number(rf"^{name} = (\S+)$", text, f"logic bench {name}") != 0:
-            raise FlowError(f"the logic bench behind the trace has {name} above 0")
-    need(TRACE)
+            raise FlowError(f"the logic bench behind the traces has {name} above 0")
 
     # cell delays at tt, so that the replay has neither races nor zero-delay glitches
     openroad("delays", "delays.tcl", flow_odb=RESULTS / "6_final.odb", flow_liberty=TYPICAL,
@@ -255,21 +223,23 @@ def make_activity():
     run("replay_build", ["iverilog", "-g2012", "-gspecify", "-o", str(vvp), "-s", "replay_bench",
                          str(REPLAY_BENCH), str(RESULTS / "6_final.v"),
                          str(CELL_MODELS / "sg13g2_stdcell.v"), str(CELL_MODELS / "sg13g2_udp.v")])
-    text = run("replay", ["vvp", "-n", str(need(vvp)), f"+trace={TRACE}", f"+vcd={VCD}",
+    for mode, trace in TRACES.items():
+        name = "replay" if mode == "normal" else f"replay_{mode}"
+        text = run(name, ["vvp", "-n", str(need(vvp)), f"+trace={need(trace)}", f"+vcd={VCDS[mode]}",
                           f"+sdf={delays}"])
-    if "SDF ERROR" in text or "SDF WARNING" in text:
-        raise FlowError(f"Icarus did not take every delay of {delays}, see {WORK / 'replay.log'}")
-    samples = int(number(r"^samples = (\d+)$", text, "replay samples"))
-    mismatches = int(number(r"^mismatches = (\d+)$", text, "replay mismatches"))
-    if samples == 0 or mismatches:
-        raise FlowError(f"the routed netlist differs from the trace in {mismatches} of {samples} samples")
-    note(f"replay: {annotated} cells with delays, {samples} output samples as in the trace")
+        if "SDF ERROR" in text or "SDF WARNING" in text:
+            raise FlowError(f"Icarus did not take every delay of {delays}, see {WORK / name}.log")
+        samples = int(number(r"^samples = (\d+)$", text, f"{name} samples"))
+        mismatches = int(number(r"^mismatches = (\d+)$", text, f"{name} mismatches"))
+        if samples == 0 or mismatches:
+            raise FlowError(f"the routed netlist differs from {trace.name} in {mismatches} of {samples} samples")
+        note(f"{name}: {annotated} cells with delays, {samples} output samples as in {trace.name}")
 
 
-def report_power(liberty, name):
-    text = openroad(name, "power.tcl", flow_odb=RESULTS / "6_final.odb", flow_liberty=liberty,
+def report_power(library, vcd, name):
+    text = openroad(name, "power.tcl", flow_odb=RESULTS / "6_final.odb", flow_liberty=library,
                     flow_sdc=FLOW / "constraint.sdc", flow_spef=RESULTS / "6_final.spef",
-                    flow_vcd=need(VCD), flow_vcd_scope=VCD_SCOPE)
+                    flow_vcd=need(vcd), flow_vcd_scope=VCD_SCOPE)
     annotated = int(number(r"^vcd\s+(\d+)$", text, "pins annotated from the VCD"))
     pins = int(number(r"^pins (\d+)$", text, "pins"))
     if "Unannotated pins:" not in text:
@@ -285,13 +255,93 @@ def report_power(liberty, name):
             "annotated": annotated, "pins": pins}
 
 
+# The registers and gates that the logic keeps, for the arithmetic floor. Each row is a register
+# group behind its clock gates: gates, flops under each gate, rising edges that each gate passes in
+# a conversion, times its enable rises in a conversion, and the clock at the gate, which is clk,
+# its inverse or the phase gate's output. The counter's two lower bits are clocked without a gate.
+# Being a Gray code, the counter changes one bit at each edge. The comparator's gate drives cmp_clk
+# and no flop. With tst_en low the test register and the stopped synchroniser cost their gates'
+# idle clock pins alone.
+CYCLES = 14
+PERIOD_NS = 357.14
+COUNTER_BITS = 2
+COUNTER_TOGGLES = CYCLES
+KEPT = [
+    ("cycle counter, upper bits", 1, 2, 5, 4, "clk"),
+    ("hold, eoc", 1, 2, 3, 1, "clk"),
+    ("reset synchroniser", 1, 2, 0, 0, "phase"),
+    ("code", 1, 10, 1, 1, "phase"),
+    ("smp", 1, 1, 2, 1, "clk_n"),
+    ("comparator clock", 1, 0, 12, 1, "clk_n"),
+    ("dac slices", 4, 4, 3, 2, "clk"),
+    ("b0, dummy pair, D0", 1, 5, 5, 2, "clk"),
+    ("test register", 1, 13, 0, 0, "clk"),
+]
+CLOCK_EDGES = {"clk": CYCLES, "clk_n": CYCLES, "phase": 3}
+FLOP = "sg13g2_dfrbpq_1"
+GATE = "sg13g2_lgcp_1"
+CLOCK_INPUT = "sg13g2_buf_1"
+CLOCK_INVERTER = "sg13g2_inv_1"
+FLOOR_SLEW_NS = 0.1
+
+
+def floor_power(library, kept=KEPT, counter_bits=COUNTER_BITS):
+    """The logic's power (uW) if nothing but the kept registers and gates switched, in OpenSTA's
+    accounting (default tables on top): every flop clock pin in its cheapest state (D = Q = 0), the
+    counter's output changes into one D pin each, each gate's clock pin every cycle and its output
+    and enable when it passes edges, one clock input buffer and one clock inverter, and the pins'
+    own capacitance on every clock net, without wires. All slews are FLOOR_SLEW_NS."""
+    volts = library.voltage
+    flop_clock = library.input_energy(FLOP, "CLK", {"D": 0, "Q": 0, "RESET_B": 1, "CLK": 0.5}, FLOOR_SLEW_NS)
+    flop_pin = library.capacitance(FLOP, "CLK")
+    gate_clock = library.input_energy(GATE, "CLK", {"CLK": 0.5}, FLOOR_SLEW_NS)
+    gate_enable = library.input_energy(GATE, "GATE", {"CLK": 0.5}, FLOOR_SLEW_NS)
+    gate_pin = library.capacitance(GATE, "CLK")
+
+    # energies in pJ over one conversion
+    counter = counter_bits * CYCLES * (flop_clock + flop_pin * volts ** 2)
+    counter += COUNTER_TOGGLES / 2 * library.output_energy(FLOP, "Q", "CLK", FLOOR_SLEW_NS,
+                                                           library.capacitance(FLOP, "D"))
+    gated = 0.0
+    sinks = {"clk": counter_bits * flop_pin, "clk_n": 0.0, "phase": 0.0}
+    for _, gates, flops, edges, windows, clock in kept:
+        load = flops * flop_pin
+        gated += gates * (CLOCK_EDGES[clock] * gate_clock + windows * gate_enable
+                          + edges * library.output_energy(GATE, "GCLK", "CLK", FLOOR_SLEW_NS, load)
+                          + edges * (flops * flop_clock + load * volts ** 2))
+        sinks[clock] += gates * gate_pin
+    gated += CLOCK_EDGES["phase"] * sinks["phase"] * volts ** 2
+    inverter_pin = library.capacitance(CLOCK_INVERTER, "A")
+    sinks["clk"] += inverter_pin
+    clock = CYCLES * (library.output_energy(CLOCK_INPUT, "X", "A", FLOOR_SLEW_NS, sinks["clk"])
+                      + library.output_energy(CLOCK_INVERTER, "Y", "A", FLOOR_SLEW_NS, sinks["clk_n"])
+                      + (sinks["clk"] + sinks["clk_n"]) * volts ** 2)
+    return 1e6 * (counter + gated + clock) * 1e-12 / (CYCLES * PERIOD_NS * 1e-9)
+
+
+def disturb():
+    """The recovery bench on the routed netlist with the replay's tt delays."""
+    try:
+        return recovery.run_recovery(WORK / "recovery", RESULTS / "6_final.v", ACTIVITY / "replay.sdf",
+                                     report=note)
+    except recovery.RecoveryError as error:
+        raise FlowError(f"recovery bench: {error}") from None
+
+
 def logic_power():
-    once = ACTIVITY / "typical_clock_tables_once.lib"
-    dropped = clock_tables_once(TYPICAL, once)
-    note(f"{dropped} state-independent clock pin tables dropped for the counted-once figure")
-    report = report_power(TYPICAL, "power")
-    counted_once = report_power(once, "power_once")
-    return report, counted_once
+    once = ACTIVITY / "typical_tables_once.lib"
+    found = liberty.doubled_tables_once(TYPICAL, once)
+    listing = ACTIVITY / "tables_once.txt"
+    listing.write_text("".join(f"{cell} {pin}: " + ("dropped" if rest is None else f"kept when {rest}") + "\n"
+                               for cell, pin, rest in found))
+    used = set(re.findall(r"^\s*(sg13g2_\w+)\s", (RESULTS / "6_final.v").read_text(), re.MULTILINE))
+    pins = [f"{cell}/{pin}" for cell, pin, _ in found if cell in used]
+    note(f"default tables counted once on {len(found)} pins, see {listing}; in this design on {' '.join(pins)}")
+
+    report = report_power(TYPICAL, VCDS["normal"], "power")
+    counted_once = report_power(once, VCDS["normal"], "power_once")
+    test = report_power(TYPICAL, VCDS["test"], "power_test")
+    return report, counted_once, test
 
 
 def main():
@@ -306,7 +356,9 @@ def main():
     note(f"violations: router {route}, antenna {antenna}, KLayout DRC {drc}")
     slack = {corner: corner_timing(corner) for corner in CORNERS}
     make_activity()
-    report, counted_once = logic_power()
+    disturbed = disturb()
+    report, counted_once, test = logic_power()
+    floor = floor_power(liberty.Library(TYPICAL))
 
     figures = {
         "violations": route + antenna + drc,
@@ -318,7 +370,9 @@ def main():
         figures[f"hold_slack_{corner}_ns"] = hold
     figures.update(
         logic_power_uw=round(report["total"], 3),
+        logic_power_floor_uw=round(floor, 3),
         logic_power_counted_once_uw=round(counted_once["total"], 3),
+        logic_power_test_uw=round(test["total"], 3),
         clock_tree_power_uw=round(report["clock"], 3),
         leakage_power_uw=round(report["leakage"], 4),
         pins_annotated=report["annotated"],
@@ -328,6 +382,7 @@ def main():
         clock_gates=gates,
         area_um2=area,
     )
+    figures.update(disturbed)
 
     note(f"done in {time.monotonic() - start:.0f} s")
     for name, value in figures.items():
@@ -337,6 +392,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except FlowError as error:
+    except (FlowError, liberty.LibertyError) as error:
         print(f"flow: FAILED: {error}", file=sys.stderr)
         sys.exit(1)

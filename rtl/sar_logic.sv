@@ -20,91 +20,192 @@ module sar_logic (
   // after reset the first edge enters cycle 0 without a conversion behind it, so no eoc
   localparam logic [3:0] AfterReset = 4'd15;
 
-  // bottom plates while sampling: a halves, b0 and p dummy at vref, b halves and n dummy at vss
-  localparam logic [17:0] SampleP = {{8{2'b01}}, 2'b00};
-  localparam logic [17:0] SampleN = {{8{2'b01}}, 2'b01};
+  // The counter steps through a reflected Gray code with its middle pair left out, so that exactly
+  // one bit changes at every edge, 13 to 0 included, and each pair of cycles 2k and 2k + 1 shares
+  // three bits. The two codes left out stand for 14 and 15.
+  function automatic logic [3:0] gray(input logic [3:0] step);
+    logic [3:0] place;
+    place = (step < 4'd7) ? step : (step >= 4'd14) ? step - 4'd7 : step + 4'd2;
+    return place ^ (place >> 1);
+  endfunction
 
   // Every register group below that is not on clk runs on an sg13g2_lgcp_1 of its own. The gate
-  // latches its enable while clk is low, so each gated clock rises together with clk, and every
-  // register, gated or not, takes the values from before the edge. In simulation the gate's model
-  // has no delay: an event-driven simulator updates the gated clocks in the active region of the
-  // edge, before any nonblocking update, and Verilator evaluates them with clk, ahead of the
-  // registers, because they drive edge triggers.
+  // latches its enable while its clock is low, so each gated clock rises together with its clock,
+  // and every register, gated or not, takes the values from before the edge. In simulation the
+  // gate's model has no delay: an event-driven simulator updates the gated clocks in the active
+  // region of the edge, before any nonblocking update, and Verilator evaluates them with clk,
+  // ahead of the registers, because they drive edge triggers.
+  // No group's enable depends on reset. While reset holds the counter at AfterReset, the groups
+  // with a rest state are clocked every cycle, so they reach it at a clock edge even where a
+  // simulator sees no reset edge, and they leave it on the first edge after the release as well.
 
-  // A reset that is low from time zero gives Verilator no edge, so the gates are open during reset
-  // and every register also takes its reset value at a clock edge, as a register on clk does.
-  logic in_reset;
-  assign in_reset = !rst_n;
+  // reset synchroniser, stopped once it has released. Its gate takes its clock from the phase gate,
+  // which reset holds open, so that it idles in three cycles of 14 only.
+  logic [1:0] sync;
+  logic       sync_clk;
+  logic       reset_n;
+  logic       phase_clk;
 
-  // sequence, clocked every cycle
-  logic [3:0] cycle;
+  sg13g2_lgcp_1 sync_clock_gate (
+      .GCLK(sync_clk),
+      .CLK (phase_clk),
+      .GATE(!sync[1])
+  );
+
+  always_ff @(posedge sync_clk or negedge rst_n) begin
+    if (!rst_n) sync <= 2'b00;
+    else sync <= {sync[0], 1'b1};
+  end
+
+  assign reset_n = sync[1];
+
+  // sequence; 14 and 15 go to cycle 0 as well. Synthesis keeps the Gray code instead of recoding
+  // the counter one-hot. The two upper bits change on four edges of 14 and sit behind a gate, which
+  // also passes the edge that leaves cycle 0: its code shares its lower bits with the reset code,
+  // so the upper bits too reach their reset value at a clock edge while reset holds the lower ones.
+  (* fsm_encoding = "none" *)
+  logic [3:0] cycle /*verilator split_var*/;
   logic [3:0] next_cycle;
+  logic       at_eoc;
+  logic       past_eoc;
+  logic       upper_enable;
+  logic       upper_clk;
 
-  assign next_cycle = (cycle >= LastCycle) ? 4'd0 : cycle + 4'd1;
+  localparam logic [3:0] ResetCode = gray(AfterReset);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      cycle <= AfterReset;
-      eoc   <= 1'b0;
-      hold  <= 1'b0;
+  // one-hot decode of the counter, and the states whose next edge changes its upper bits
+  logic [15:0] state;
+  logic [15:0] upper_change;
+
+  for (genvar step = 0; step < 16; step++) begin : decode
+    localparam logic [3:0] Code = gray(4'(step));
+    localparam logic [3:0] Next = (step < 13) ? gray(4'(step + 1)) : gray(4'd0);
+
+    assign state[step]        = (cycle == Code);
+    assign upper_change[step] = state[step] && (Next[3:2] != Code[3:2]);
+  end
+
+  assign at_eoc   = state[LastCycle];
+  assign past_eoc = state[13] || state[14] || state[15];
+
+  always_comb begin
+    next_cycle = gray(4'd0);
+    for (int step = 0; step < 13; step++)
+      if (state[step]) next_cycle = gray(4'(step + 1));
+  end
+
+  assign upper_enable = (|upper_change) || (cycle[1:0] == ResetCode[1:0]);
+
+  sg13g2_lgcp_1 upper_clock_gate (
+      .GCLK(upper_clk),
+      .CLK (clk),
+      .GATE(upper_enable)
+  );
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) cycle[1:0] <= ResetCode[1:0];
+    else cycle[1:0] <= next_cycle[1:0];
+  end
+
+  always_ff @(posedge upper_clk or negedge reset_n) begin
+    if (!reset_n) cycle[3:2] <= ResetCode[3:2];
+    else cycle[3:2] <= next_cycle[3:2];
+  end
+
+  // hold and eoc change only on the edges that leave cycles 13, 0 and 1
+  logic phase_enable;
+
+  assign phase_enable = past_eoc || state[0] || state[1];
+
+  sg13g2_lgcp_1 phase_clock_gate (
+      .GCLK(phase_clk),
+      .CLK (clk),
+      .GATE(phase_enable)
+  );
+
+  always_ff @(posedge phase_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      eoc  <= 1'b0;
+      hold <= 1'b0;
     end else begin
-      cycle <= next_cycle;
-      eoc   <= (cycle == LastCycle);
-      hold  <= (next_cycle >= 4'd2);
+      eoc  <= at_eoc;
+      hold <= state[1];
     end
   end
 
   // track from the falling edge of cycle 0 to the falling edge of cycle 1
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) smp <= 1'b0;
-    else smp <= (cycle == 4'd0);
+  logic clk_n;
+  logic sample_enable;
+  logic sample_clk;
+
+  assign clk_n         = ~clk;
+  assign sample_enable = state[0] || state[1];
+
+  sg13g2_lgcp_1 sample_clock_gate (
+      .GCLK(sample_clk),
+      .CLK (clk_n),
+      .GATE(sample_enable)
+  );
+
+  always_ff @(posedge sample_clk or negedge reset_n) begin
+    if (!reset_n) smp <= 1'b0;
+    else smp <= state[0];
   end
 
-  // binary steps 256 ... 2: weight k owns lines 2k+1 (a half) and 2k (b half) of either side and
-  // is clocked at its decision and at eoc. Its a halves tell which of the two edges it is, so its
-  // next state depends on itself and cmp alone.
+  // binary steps 256 ... 2: weight k owns lines 2k+1 (a half) and 2k (b half) of either side. Only
+  // the a halves are registers; each b half is the complement of the other side's a half. Weights
+  // 2j and 2j - 1 share a gate, which passes their two decision edges and eoc. A slice takes cmp at
+  // its own decision, keeps its value at its partner's, and returns to rest on any other edge, so
+  // it is back in phase after one eoc whatever it held.
   // The gates are an instance array and the registers sit outside the generate block, because
   // Icarus takes a dot in a netlist name for hierarchy when it reads the flow's delays. Each slice
   // drives its own bits on its own clock, which split_var lets Verilator order bit by bit.
-  logic [8:1]  slice_enable;
-  logic [8:1]  slice_clk;
-  logic [17:2] line_p  /*verilator split_var*/;
-  logic [17:2] line_n  /*verilator split_var*/;
+  logic [4:1] pair_enable;
+  logic [4:1] pair_clk;
+  logic [8:1] decide;
+  logic [8:1] half_p /*verilator split_var*/;
+  logic [8:1] half_n /*verilator split_var*/;
 
-  sg13g2_lgcp_1 slice_clock_gate[8:1] (
-      .GCLK(slice_clk),
+  sg13g2_lgcp_1 pair_clock_gate[4:1] (
+      .GCLK(pair_clk),
       .CLK (clk),
-      .GATE(slice_enable)
+      .GATE(pair_enable)
   );
 
   for (genvar k = 1; k <= 8; k++) begin : weight
-    assign slice_enable[k] = (cycle == 4'(10 - k)) || (cycle == LastCycle) || in_reset;
+    localparam int Pair = (k + 1) / 2;
+    localparam int Partner = (k % 2 == 1) ? k + 1 : k - 1;
 
-    always_ff @(posedge slice_clk[k] or negedge rst_n) begin
-      if (!rst_n) begin
-        line_p[2*k+1:2*k] <= SampleP[2*k+1:2*k];
-        line_n[2*k+1:2*k] <= SampleN[2*k+1:2*k];
-      end else if (line_p[2*k+1] || line_n[2*k+1]) begin
-        line_p[2*k+1:2*k] <= SampleP[2*k+1:2*k];
-        line_n[2*k+1:2*k] <= SampleN[2*k+1:2*k];
+    assign decide[k] = state[10-k];
+
+    always_ff @(posedge pair_clk[Pair] or negedge reset_n) begin
+      if (!reset_n) begin
+        half_p[k] <= 1'b0;
+        half_n[k] <= 1'b0;
       end else begin
-        line_p[2*k+1:2*k] <= {2{cmp}};
-        line_n[2*k+1:2*k] <= {2{!cmp}};
+        half_p[k] <= decide[k] ? cmp : decide[Partner] && half_p[k];
+        half_n[k] <= decide[k] ? !cmp : decide[Partner] && half_n[k];
       end
     end
+
+    assign dac_p[2*k+1] = half_p[k];
+    assign dac_p[2*k]   = !half_n[k];
+    assign dac_n[2*k+1] = half_n[k];
+    assign dac_n[2*k]   = !half_p[k];
   end
 
-  assign dac_p[17:2] = line_p;
-  assign dac_n[17:2] = line_n;
+  for (genvar j = 1; j <= 4; j++) begin : pair
+    assign pair_enable[j] = decide[2*j] || decide[2*j-1] || past_eoc;
+  end
 
-  // b0 and the dummy pair, with D0
+  // b0 and the dummy pair, with D0; at rest b0 and the p dummy at vref, the n dummy at vss
   logic [1:0] low_p;
   logic [1:0] low_n;
   logic       d0;
   logic       low_enable;
   logic       low_clk;
 
-  assign low_enable = (cycle == 4'd1) || (cycle >= 4'd10 && cycle <= LastCycle) || in_reset;
+  assign low_enable = state[1] || state[10] || state[11] || state[12] || past_eoc;
 
   sg13g2_lgcp_1 low_clock_gate (
       .GCLK(low_clk),
@@ -112,35 +213,31 @@ module sar_logic (
       .GATE(low_enable)
   );
 
-  always_ff @(posedge low_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      low_p <= SampleP[1:0];
-      low_n <= SampleN[1:0];
+  always_ff @(posedge low_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      low_p <= 2'b00;
+      low_n <= 2'b01;
       d0    <= 1'b0;
     end else begin
-      case (next_cycle)
-        // offset step
-        4'd2: low_n[0] <= 1'b0;
-        // last binary step, b0 of the higher side
-        4'd11: begin
-          low_p[1] <= cmp;
-          low_n[1] <= !cmp;
-        end
-        // dummy pair for E1 (t = D0) and E0 (t = D0 + E1)
-        4'd12: begin
-          low_n[0] <= !cmp;
-          low_p[0] <= 1'b0;
-          d0       <= cmp;
-        end
-        4'd13: begin
-          low_n[0] <= !d0 && !cmp;
-          low_p[0] <= d0 && cmp;
-        end
-        default: begin
-          low_p <= SampleP[1:0];
-          low_n <= SampleN[1:0];
-        end
-      endcase
+      // offset step
+      if (state[1]) begin
+        low_n[0] <= 1'b0;
+      // last binary step, b0 of the higher side
+      end else if (state[10]) begin
+        low_p[1] <= cmp;
+        low_n[1] <= !cmp;
+      // dummy pair for E1 (t = D0) and E0 (t = D0 + E1)
+      end else if (state[11]) begin
+        low_n[0] <= !cmp;
+        low_p[0] <= 1'b0;
+        d0       <= cmp;
+      end else if (state[12]) begin
+        low_n[0] <= !d0 && !cmp;
+        low_p[0] <= d0 && cmp;
+      end else begin
+        low_p <= 2'b00;
+        low_n <= 2'b01;
+      end
     end
   end
 
@@ -154,38 +251,37 @@ module sar_logic (
   logic [11:0] frame;
   logic [10:0] sum;
 
-  assign binary = {dac_p[17], dac_p[15], dac_p[13], dac_p[11], dac_p[9], dac_p[7], dac_p[5], dac_p[3],
-                   dac_p[1], d0};
-  assign e1    = d0 ? dac_p[0] : !dac_n[0];
-  assign frame = {binary, e1, cmp};
-  assign sum   = {1'b0, binary} + {10'd0, e1} + {10'd0, cmp};
+  assign binary = {half_p, low_p[1], d0};
+  assign e1     = d0 ? low_p[0] : !low_n[0];
+  assign frame  = {binary, e1, cmp};
 
-  // code, clocked at eoc
-  logic at_eoc;
-  logic code_enable;
+  // e1 and cmp reach the adder only at eoc, so that it does not ripple at every decision
+  assign sum = {1'b0, binary} + {10'd0, e1 && at_eoc} + {10'd0, cmp && at_eoc};
+
+  // code, clocked at eoc; its gate hangs on the phase gate too
   logic code_clk;
-
-  assign at_eoc      = (cycle == LastCycle);
-  assign code_enable = at_eoc || in_reset;
 
   sg13g2_lgcp_1 code_clock_gate (
       .GCLK(code_clk),
-      .CLK (clk),
-      .GATE(code_enable)
+      .CLK (phase_clk),
+      .GATE(at_eoc)
   );
 
-  always_ff @(posedge code_clk or negedge rst_n) begin
-    if (!rst_n) code <= '0;
+  always_ff @(posedge code_clk or negedge reset_n) begin
+    if (!reset_n) code <= '0;
     else code <= sum[10] ? 10'd1023 : sum[9:0];
   end
 
-  // test frame: loaded at eoc with tst_en high, then shifted out from cycle 1. The register is
-  // clocked only while it or tst_out holds a one, because shifting zeros changes nothing.
+  // test frame: tst_en is sampled at eoc alone, where a frame is loaded; the frame then shifts out
+  // on the edges that leave cycles 0 to 12, so tst_out carries it in cycles 1 to 12. The register
+  // is clocked only while it holds a one, because shifting zeros changes nothing.
   logic [11:0] stream;
+  logic        shifting;
   logic        test_enable;
   logic        test_clk;
 
-  assign test_enable = (at_eoc && tst_en) || tst_out || (|stream) || in_reset;
+  assign shifting    = tst_out || (|stream);
+  assign test_enable = (at_eoc && tst_en) || (shifting && !past_eoc);
 
   sg13g2_lgcp_1 test_clock_gate (
       .GCLK(test_clk),
@@ -193,20 +289,18 @@ module sar_logic (
       .GATE(test_enable)
   );
 
-  always_ff @(posedge test_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge test_clk or negedge reset_n) begin
+    if (!reset_n) begin
       stream  <= '0;
       tst_out <= 1'b0;
     end else begin
       tst_out <= stream[11];
-      stream  <= (at_eoc && tst_en) ? frame : {stream[10:0], 1'b0};
+      stream  <= at_eoc ? frame : {stream[10:0], 1'b0};
     end
   end
 
   // comparator clock
-  logic clk_n;
   logic gated_clk;
-  assign clk_n = ~clk;
 
   sg13g2_lgcp_1 cmp_clock_gate (
       .GCLK(gated_clk),

@@ -11,7 +11,7 @@ module logic_bench;
   localparam logic [17:0] SampleN = 18'b01_0101_0101_0101_0101;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        tst_en = 1'b0;
   logic        cmp;
   logic        smp;
@@ -141,9 +141,16 @@ module logic_bench;
   always @(clk or rst_n or tst_en or cmp)
     if (trace != 0) $fdisplay(trace, "i %0d %b%b%b%b", picoseconds($realtime), clk, rst_n, tst_en, cmp);
 
+  // With no unknown value in Verilator, the synchroniser starts at 0 and the reset edge at time zero
+  // does not reach the other registers; they take their reset values at the clock edges of the reset
+  // instead, all of them by the second rising edge, and the outputs are traced from there
+  int rising = 0;
+
+  always @(posedge clk) rising++;
+
   always @(clk) begin
     #(Period / 2.0 - 1.0);
-    if (trace != 0)
+    if (trace != 0 && rising >= 2)
       $fdisplay(trace, "o %0d %b", picoseconds($realtime),
                 {smp, hold, cmp_clk, dac_p, dac_n, code, eoc, tst_out});
   end
@@ -228,8 +235,13 @@ module logic_bench;
   bit          row_tst_en = 1'b0;
   logic [13:0] row_bits = '0;
 
+  // the synchroniser takes the first two rising edges after the release, and the third enters
+  // cycle 0 of the first conversion
+  int released = 0;
+
   always @(negedge rst_n) begin
     last_code = '0;
+    released = 0;
     edges = 0;
     cycle = -1;
     frame_present = 1'b0;
@@ -238,7 +250,11 @@ module logic_bench;
 
   always @(posedge clk) begin
     #1;
-    if (rst_n) begin
+    if (rst_n) released++;
+    if (rst_n && released <= 2) begin
+      expect_true(dac_p === SampleP && dac_n === SampleN && {smp, hold, cmp_clk, code, eoc, tst_out} === '0,
+                  $sformatf("outputs not at their reset values at edge %0d after the release", released));
+    end else if (rst_n) begin
       edges++;
       cycle = (edges - 1) % 14;
       expect_true(eoc === (cycle == 0 && edges > 1), $sformatf("eoc %b in cycle %0d", eoc, cycle));
@@ -302,7 +318,8 @@ module logic_bench;
   initial begin
     $timeformat(-9, 1, " ns", 0);
 
-    // time zero is left to the Icarus reset test, because here the registers start at 0 without an edge
+    // an edge at time zero; the Icarus reset test judges the unknown values, which Verilator has not
+    rst_n = 1'b0;
     #990;
     expect_true(dac_p === SampleP && dac_n === SampleN && {smp, hold, cmp_clk, code, eoc, tst_out} === '0,
                 "outputs not at their reset values");
@@ -326,7 +343,7 @@ module logic_bench;
                 "outputs not at their reset values after a reset mid-conversion");
     #(3 * Period) rst_n = 1'b1;
     @(posedge eoc) #2;
-    expect_true(edges == 15, $sformatf("first eoc at rising edge %0d after reset", edges));
+    expect_true(edges == 15, $sformatf("first eoc at rising edge %0d of the first conversion", edges));
     #(14 * Period);
 
     $display("failures = %0d", failures);

@@ -1,6 +1,6 @@
 """Logic bench: sar_logic in closed loop with the real-number model (Verilator), its reset test
-(Icarus), and a replay in Icarus of a run with tst_en low, all built from the sources in the run
-folder."""
+(Icarus), and replays in Icarus of runs with tst_en low and high, all built from the sources in
+the run folder."""
 
 import argparse
 import os
@@ -25,7 +25,7 @@ CASES = sorted((ROOT / "tests" / "cases").glob("logic_*.txt"))
 VERILATOR_LINT = ["-Wall", "-Wno-DECLFILENAME", "-Wno-BLKSEQ", "-Wno-PROCASSINIT", "-Wno-UNUSEDSIGNAL",
                   "-Wno-ZERODLY", "-Wno-SYNCASYNCNET"]
 
-# the case whose inputs, with tst_en held low, give the trace that Icarus replays and the flow
+# the case whose inputs, with tst_en held low and held high, give the traces that Icarus replays and
 # takes its activity from
 TRACE_CASE = "logic_noise"
 
@@ -63,6 +63,8 @@ def build(folder):
     for old in (binary, vvp, replay):
         old.unlink(missing_ok=True)
 
+    # the design alone, with every warning; the waivers above are for the benches
+    run(["verilator", "--lint-only", "-Wall", "--top-module", "sar_logic", *DESIGN], folder / "lint.log", folder)
     run(["verilator", "--binary", "--timing", "-O2", "-j", "2", *VERILATOR_LINT,
          "--top-module", "logic_bench", "-Mdir", folder / "verilator", "-o", "../logic_bench",
          HERE / "logic_bench.sv", MODEL, *DESIGN], folder / "verilator.log", folder)
@@ -105,14 +107,15 @@ def inputs(settings):
     return values[:count], toggles[:count]
 
 
-def convert(binary, folder, case, trace=None):
-    """Runs a case; with a trace, tst_en stays low and the stimulus is not judged for coverage."""
-    name = case.stem if trace is None else f"{case.stem}_trace"
+def convert(binary, folder, case, trace=None, test=False):
+    """Runs a case; with a trace, tst_en stays low (or, with test, rises in the first conversion and
+    stays high) and the stimulus is not judged for coverage."""
+    name = case.stem if trace is None else f"{case.stem}_{'test_' if test else ''}trace"
     parameters = read_parameters(case)
     settings = read_settings(case)
     values, toggles = inputs(settings)
     if trace is not None:
-        toggles = [False] * len(values)
+        toggles = [test] + [False] * (len(values) - 1)
     stimulus = folder / f"{name}_inputs.txt"
     record = folder / f"{name}_record.txt"
     stimulus.write_text("".join(f"{value:.6f} {int(toggle)}\n" for value, toggle in zip(values, toggles)))
@@ -143,7 +146,8 @@ def convert(binary, folder, case, trace=None):
     figures.update(stream.figures(rows))
     if trace is not None:
         print(f"{name}, a test condition and not a circuit figure: {figures['conversions']} conversions "
-              f"with tst_en low, {figures['failures']} failed of {figures['checks']} checks")
+              f"with tst_en {'high' if test else 'low'}, {figures['frames']} frames, "
+              f"{figures['failures']} failed of {figures['checks']} checks")
         return figures
 
     # the stimulus itself: both clamps, frames present and absent, the MSB errors where asked for
@@ -181,7 +185,7 @@ def reset_test(vvp, folder):
 def replay(vvp, folder, trace):
     """Icarus replays the Verilator run's inputs into the same logic and compares every output a
     nanosecond before each clock edge."""
-    output = run(["vvp", "-n", vvp, f"+trace={trace}"], folder / "replay.log", folder)
+    output = run(["vvp", "-n", vvp, f"+trace={trace}"], folder / f"replay_{trace.stem}.log", folder)
     found = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
@@ -199,6 +203,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trace", type=pathlib.Path,
                         help=f"write the trace of the {TRACE_CASE} inputs with tst_en low to this file")
+    parser.add_argument("--test-trace", type=pathlib.Path,
+                        help=f"write the trace of the {TRACE_CASE} inputs with tst_en high to this file")
     options = parser.parse_args()
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -216,13 +222,15 @@ def main():
         for name, value in convert(binary, folder, case).items():
             total[name] = total.get(name, 0) + value
 
-    trace = options.trace.resolve() if options.trace else folder / "trace.txt"
-    trace.parent.mkdir(parents=True, exist_ok=True)
-    for name, value in convert(binary, folder, trace_cases[0], trace).items():
-        total[name] = total.get(name, 0) + value
-    mismatches = replay(replay_vvp, folder, trace)
+    mismatches = 0
+    for test, given, default in ((False, options.trace, "trace.txt"), (True, options.test_trace, "test_trace.txt")):
+        trace = given.resolve() if given else folder / default
+        trace.parent.mkdir(parents=True, exist_ok=True)
+        for name, value in convert(binary, folder, trace_cases[0], trace, test).items():
+            total[name] = total.get(name, 0) + value
+        mismatches += replay(replay_vvp, folder, trace)
+        print(f"trace in {trace}")
     total["failures"] += mismatches
-    print(f"trace in {trace}")
 
     unknown = reset_test(vvp, folder)
 

@@ -33,7 +33,7 @@ conversion.
 | cdac_driver | `cells/cdac_driver.sp`, `layout/cdac_driver.py` | one inverter on vref a bottom plate, with the hold on both rails through about 3 kOhm; the b8 and b7 halves have an rhigh resistor in the branch that switches in a conversion, each length set on the extracted array so that at slow the steps are left 0.5 to 0.7 LSB short for the correction; the b6a driver is a tristate released while tracking, its enable complement on vdd; drawn by a klayout script that reads the resistor sizes from the netlist (75.60 um x 17.03 um, outputs at the array's 4.2 um line pitch, `doc/cdac_driver_layout.png`) and simulated from its extracted layout |
 | comparator | `cells/comparator.sp`, `layout/comparator.py` | NMOS-input dynamic integrating preamplifier, cross-coupled latch, SR latch that holds the decision through reset; drawn by a klayout script (17.07 um x 23.78 um, input pair in a cross-quad common centroid with dummies, `doc/comparator_layout.png`) and simulated from its extracted layout |
 | adc_core | `cells/adc_core.sp` | the analog top that the benches include; the top-level wires between the blocks are estimated loads (below) |
-| sar_logic | `rtl/sar_logic.sv` | sequence, split-capacitor switching, correction, code, eoc, test shift; every register group clocked through a kit `sg13g2_lgcp_1` only in the cycles that can change it (67 flops, 12 clock gates); taken through the kit's stock OpenROAD flow by `flow/run_flow.py` |
+| sar_logic | `rtl/sar_logic.sv` | sequence, split-capacitor switching, correction, code, eoc, test shift; rst_n released through a two-flop synchroniser; every register group clocked through a kit `sg13g2_lgcp_1` only in the cycles that can change it, and back in its defined state within one conversion from any state (53 flops, 12 clock gates); taken through the kit's stock OpenROAD flow by `flow/run_flow.py` |
 | model | `model/adc_model.sv` | real-number model of the analog part, in closed loop with `sar_logic` |
 
 The split-capacitor switching keeps the comparator's common mode at the input's 0.6 V through the
@@ -55,6 +55,63 @@ The array's lines leave its bottom edge on Metal2 at x = 5.92 um + k 4.2 um, and
 outputs reach their top edge on Metal3 at x = 2.10 um + k 4.2 um, so the drivers' cell sits under
 the array with its left edge 3.82 um right of the array's, and a Via2 joins each pair without a
 wire.
+
+## Logic
+
+`rtl/sar_logic.sv` takes each decision at a rising edge of clk from the comparator's SR latch,
+drives the bottom-plate lines, adds E1 and E0 to the binary code at eoc, and loads the raw
+decisions into the test register. Each register group sits behind a kit `sg13g2_lgcp_1` that
+passes only the edges that can change it:
+
+| registers | flops | clocked |
+|---|---|---|
+| reset synchroniser | 2 | until it has released, through a gate on the hold and eoc gate's clock |
+| cycle counter, lower two bits (Gray code) | 2 | every cycle |
+| cycle counter, upper two bits | 2 | on the four edges where they change, and the edge that leaves cycle 0 |
+| hold, eoc | 2 | on the edges that leave cycles 13, 0 and 1 |
+| smp | 1 | on the falling edges of cycles 0 and 1 |
+| a halves of b8 to b1, both sides | 16 | one gate for each pair of weights, at their two decisions and at eoc |
+| b0, dummy pair, D0 | 5 | on the edges that leave cycles 1 and 10 to 13 |
+| code | 10 | at eoc, through a gate on the hold and eoc gate's clock |
+| test register, tst_out | 13 | at eoc with tst_en high, then while a frame shifts out |
+
+Each b half of the binary weights is the other side's a half inverted, so it needs no register.
+The counter steps through 14 codes of a Gray code, one bit at each edge, and the two codes left
+over stand for 14 and 15, the after-reset state, from which the next edge goes to cycle 0.
+
+rst_n clears the synchroniser at once, and the synchroniser's output clears every other register,
+so reset is asserted asynchronously and released on a clock edge. While reset holds the counter
+at 15, the groups with a rest state (the slices, b0 and the dummy pair, hold and eoc) are clocked
+and take it at every edge. After a release the synchroniser takes two rising edges, and the third
+enters cycle 0 of the first conversion. No register group's gate enable depends on reset.
+
+Every group returns to a defined state within one conversion from any state. A slice takes cmp
+only at its own decision, keeps its value at its partner's, and returns to rest on every other
+edge where it is clocked, so an eoc puts it back in phase whatever it held. b0 and the dummy pair
+return to rest at eoc, code and the test frame reload each conversion, and tst_en is sampled at
+eoc alone. The test register shifts only on the edges that leave cycles 0 to 12, so a frame never
+shifts outside a running conversion. An upset of the synchroniser's first flop after the release
+stays until the next reset and changes nothing, because the second flop holds the release.
+
+The recovery bench (`benches/logic/recovery.py`, run by the flow bench) disturbs the routed
+netlist in Icarus with the kit's cell models and the cells' delays at tt. It releases rst_n at 40
+instants over one clock period, 10 of them inside 1 ns before a rising edge, and makes each flop of
+the netlist take a wrong value once, by forcing its D pin to the inverse across one of its own
+clock edges in a conversion drawn from a fixed seed (the two synchroniser flops, which see no edge
+once released, through a forced pulse on their clock pin). An ideal comparator closes the loop.
+From the first whole conversion after each disturbance, three conversions are checked: the code
+against the input's right code, eoc one cycle high every 14 cycles, 12 comparator clocks, the
+bottom plates at their sampling levels while smp is high, the frame on tst_out, and tst_out low
+outside a frame. The project's row `logic_recovery` holds the number of wrong conversions at 0.
+
+In the flow, CTS builds no tree under a gate that drives 8 flops or fewer (`flow/cts_gated.tcl`),
+and the root's sinks hang on two `sg13g2_buf_1`. The ports carry no buffers, because the outputs
+drive the neighbouring analog interface and a buffer on each dac line would switch with it; the
+constraints give every input the drive of an `sg13g2_buf_4` and every output 10 fF. cmp has a
+minimum input delay of half a period plus 1 ns, because it changes only after the comparator
+decides in the low half (its decision at 0.8 V of overdrive takes 1.13 ns in the model's tt block
+run). rst_n's own path is bounded to half a period and its removal is not timed; the recovery and
+removal of the synchroniser's output are.
 
 ## Model
 
@@ -84,11 +141,11 @@ frequency is not in the model.
 | vref | in | 0.8 V reference, the DAC drivers' supply |
 | vdda, vss | supply | 1.08 V to 1.32 V analog supply and ground |
 | clk | in | 2.8 MHz clock |
-| rst_n | in | asynchronous reset, low active |
+| rst_n | in | reset, low active, asserted asynchronously and released through a two-flop synchroniser on clk; cycle 0 of the first conversion is the third rising edge after rst_n rises, and that edge raises no eoc |
 | tst_en | in | test shift enable, sampled at eoc |
 | code[9:0] | out | corrected code, valid with eoc |
 | eoc | out | one clock cycle high at the end of each conversion |
-| tst_out | out | D9 to D0, E1, E0 of the last conversion, MSB first, from cycle 1 |
+| tst_out | out | D9 to D0, E1, E0 of the last conversion, MSB first, in cycles 1 to 12 of the next conversion |
 
 ## Results
 
