@@ -243,6 +243,69 @@ the fast corner where the specification sets its row, and stays inside 1 LSB at 
 The largest endpoint error is 0.90 LSB (ss_passives_bcs), and the fewest codes left at full scale
 are 16 (ff_cold_high and ss_passives_bcs).
 
+The logic's own crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic that recovers from any state and releases reset through a synchroniser (commit 1cd2262)
+moves the first conversion two clock edges later, so ``dc_transfer`` alone was run again at the ten
+crossings on that commit (``signoff sim -j 5 characterisation/crossings.toml dc_transfer``,
+2026-12-25, about 28 minutes on 5 of 8 cores). Every crossing meets both rows:
+
+.. list-table:: dc_transfer at the crossings with the present logic
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - crossing
+     - endpoint error (LSB)
+     - codes left at full scale
+     - corrected conversions
+   * - ss_cold
+     - 0.8
+     - 17
+     - 0
+   * - ss_hot
+     - 0.8
+     - 18
+     - 0
+   * - ff_hot_low
+     - 0.8
+     - 18
+     - 2
+   * - ff_cold_high
+     - 0.75
+     - 16
+     - 0
+   * - ss_passives_bcs
+     - 0.9
+     - 16
+     - 0
+   * - ff_passives_wcs
+     - 0.8
+     - 18
+     - 0
+   * - sf_cold_low
+     - 0.7
+     - 18
+     - 0
+   * - fs_cold_low
+     - 0.65
+     - 17
+     - 0
+   * - sf_hot_high
+     - 0.7
+     - 17
+     - 0
+   * - fs_hot_high
+     - 0.7
+     - 17
+     - 1
+
+The raw binary endpoint error equals the corrected one at every crossing, and no conversion
+subtracts or breaks its test stream. The logic itself has no crossings to run: the kit's Liberty
+has no slow and cold or fast and hot corner at the specification's supplies, so the flow times it
+at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) alone, and its bench and recovery bench have no
+process corner.
+
 Mismatch
 --------
 

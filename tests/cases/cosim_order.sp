@@ -1,6 +1,7 @@
 d_cosim port order of sar_logic with a known pattern
 
-* the clock rises at 178.6 ns and every period after it, rst_n is released at 1 us
+* the clock rises at 178.6 ns and every period after it, rst_n is released at 1 us; the
+* synchroniser takes the edges at 1250 ns and 1607.1 ns, and the first conversion starts at 1964.3 ns
 .param tclk = {1 / 2.8e6}
 vclk clk_a 0 pulse(0 1.2 {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
 vrst rstn_a 0 pwl(0 0 1u 0 1.001u 1.2)
@@ -31,7 +32,7 @@ aout [smp hold cmpclk
 
 .control
 set num_threads=1
-tran 1n 12u 0 1n
+tran 1n 13u 0 1n
 
 let dacp = 0 * time
 let dacn = 0 * time
@@ -56,42 +57,42 @@ meas tran reset_eoc find v(eoc_a) at=0.95u
 meas tran reset_tst find v(tst_a) at=0.95u
 
 * end of cycle 13 of the first conversion: 52428 and 209714, still sampled code 0
-meas tran end_dac_p find dacp at=6.2u
-meas tran end_dac_n find dacn at=6.2u
-meas tran end_code find code at=6.2u
-meas tran end_hold find v(hold_a) at=6.2u
+meas tran end_dac_p find dacp at=6.9u
+meas tran end_dac_n find dacn at=6.9u
+meas tran end_code find code at=6.9u
+meas tran end_hold find v(hold_a) at=6.9u
 
-* first eoc at 6250 ns with code 342, then the reset pattern is back
+* first eoc at 6964.3 ns with code 342, then the reset pattern is back
 meas tran eoc_rise when v(eoc_a)=0.5 rise=1
 meas tran eoc_fall when v(eoc_a)=0.5 fall=1
-meas tran first_code find code at=6.4u
-meas tran next_dac_p find dacp at=6.4u
-meas tran next_dac_n find dacn at=6.4u
+meas tran first_code find code at=7.1u
+meas tran next_dac_p find dacp at=7.1u
+meas tran next_dac_n find dacn at=7.1u
 
-* smp tracks from 1428.6 ns in the first conversion and from 6428.6 ns to 6785.7 ns in the second
+* smp tracks from 2142.9 ns in the first conversion and from 7142.9 ns to 7500 ns in the second
 meas tran smp_first when v(smp_a)=0.5 rise=1
 meas tran smp_rise when v(smp_a)=0.5 rise=2
 meas tran smp_fall when v(smp_a)=0.5 fall=2
 
-* cmp_clk rises at 2142.9 ns, 12th at 6071.4 ns, 13th at 7142.9 ns
+* cmp_clk rises at 2857.1 ns, 12th at 6785.7 ns, 13th at 7857.1 ns
 meas tran cmp_clk_first when v(cmpclk_a)=0.5 rise=1
 meas tran cmp_clk_twelfth when v(cmpclk_a)=0.5 rise=12
 meas tran cmp_clk_thirteenth when v(cmpclk_a)=0.5 rise=13
 
 * tst_out carries D9 = 0 in cycle 1, D8 = 1 in cycle 2, E1 = 0 in cycle 11 and E0 = 1 in cycle 12
 * of the second conversion, and 0 in cycle 13
-meas tran stream_d9 find v(tst_a) at=6.7u
-meas tran stream_d8 find v(tst_a) at=7.05u
-meas tran stream_e1 find v(tst_a) at=10.4u
-meas tran stream_e0 find v(tst_a) at=10.7u
-meas tran stream_after find v(tst_a) at=11.1u
+meas tran stream_d9 find v(tst_a) at=7.45u
+meas tran stream_d8 find v(tst_a) at=7.8u
+meas tran stream_e1 find v(tst_a) at=11.1u
+meas tran stream_e0 find v(tst_a) at=11.45u
+meas tran stream_after find v(tst_a) at=11.8u
 
 * ngspice reads < and > as redirection, hence lt and gt
 let order_ok = abs(reset_dac_p - 87380) lt 0.5 and abs(reset_dac_n - 87381) lt 0.5
 + and abs(end_dac_p - 52428) lt 0.5 and abs(end_dac_n - 209714) lt 0.5
-+ and abs(first_code - 342) lt 0.5 and reset_smp lt 0.5 and smp_rise gt 6.42u and smp_rise lt 6.44u
-+ and cmp_clk_first gt 2.13u and cmp_clk_first lt 2.15u
-+ and cmp_clk_thirteenth gt 7.13u and cmp_clk_thirteenth lt 7.15u
++ and abs(first_code - 342) lt 0.5 and reset_smp lt 0.5 and smp_rise gt 7.13u and smp_rise lt 7.15u
++ and cmp_clk_first gt 2.85u and cmp_clk_first lt 2.87u
++ and cmp_clk_thirteenth gt 7.85u and cmp_clk_thirteenth lt 7.87u
 + and stream_d9 lt 0.5 and stream_d8 gt 0.5 and stream_e1 lt 0.5 and stream_e0 gt 0.5 and stream_after lt 0.5
 print order_ok
 .endc
