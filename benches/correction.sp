@@ -2,6 +2,10 @@
 
 .include harness.sp
 
+* At fast the solver stopped with "timestep too small" in one E0 decision at the sign-off
+* tolerance, so this deck runs at a tenth of it.
+.options reltol=1e-4
+
 * code = zero + slope * input, the endpoint line of dc_transfer at slow (schematic with the
 * extracted comparator, 2026-12-24): 20 at -0.8 V and 1003 at +0.8 V
 .param zero = 511.5

@@ -527,6 +527,16 @@ A planted fault that stopped the flow
    enable, which passed decisions and eoc alone, so normal conversions are unchanged and only the
    recovery bench sees the fault (48 wrong conversions).
 
+The correction bench stopped at fast
+   Symptom: with the first conversion two edges later, ``correction`` at fast stopped with
+   "timestep too small" at 30.90 us, 2 ns into the E0 decision of its sixth conversion, in the
+   CI run of 6424661; ``maxord=2`` and ``itl4=50`` stopped at the same instant. Cause: the deck's
+   inputs sit a quarter LSB apart across code transitions, so the comparator decides near balance,
+   and the solver at the sign-off tolerance could not follow that regeneration. Fix: the deck runs
+   at reltol 1e-4 (``.options`` in the deck), which met every correction row at tt and fast in 16
+   and 17 minutes a corner (``signoff sim``), about twice the time at 1e-3. Its rows now come first
+   among the project's rows, so that it starts with the first long benches.
+
 Logic power, first attempt
    Symptom: 6.06 uW with the recovery changes, the 16 redundant flops dropped and hold, eoc, smp
    and the synchroniser gated (6.89 uW before). Cause: a five-buffer tree on clk (0.89 uW) and the
