@@ -417,7 +417,12 @@ The input read on the pins
 SFDR fell with the drawn array
    Symptom: the model's SFDR at tt fell from 72.3 dB on the schematic array to 66.6 dB with the
    array extracted. Cause: two third-harmonic sources, of which the sampler's bend near the ends
-   of the range is the larger. An earlier version of this note gave them as equal. SFDRTEXT
+   of the range is the larger. An earlier version of this note gave them as equal. With the block
+   parameters of the CI run of 8d625ef changed one at a time (``make sfdr-sources``), a straight
+   sampler gives 76.1 dB at tt and 73.0 dB at fast, ideal group ratios 70.9 dB and 72.0 dB, and
+   both 77.2 dB and 75.9 dB. A bit's weight adds its a and b halves, so the bits are within
+   0.067 LSB of their weights at tt and 0.074 LSB at fast where a group is within 0.04 LSB, and
+   their errors fall in a smooth pattern over the weights (an INL of 0.15 and 0.16 LSB alone).
    Fix: none. SFDR is a stretch row and stays unmet at tt and fast.
 
 Logic and flow
@@ -534,7 +539,8 @@ The correction bench stopped at fast
    inputs sit a quarter LSB apart across code transitions, so the comparator decides near balance,
    and the solver at the sign-off tolerance could not follow that regeneration. Fix: the deck runs
    at reltol 1e-4 (``.options`` in the deck), which met every correction row at tt and fast in 16
-   and 17 minutes a corner (``signoff sim``), about twice the time at 1e-3. Its rows now come first
+   and 17 minutes a corner (``signoff sim``, two runs at once), against 12 to 13 minutes at 1e-3
+   in the CI run beside seven other runs. Its rows now come first
    among the project's rows, so that it starts with the first long benches.
 
 Logic power, first attempt

@@ -262,7 +262,7 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        clock period (10 of them inside 1 ns before a rising edge) and one upset of each of the 53
        flops of the routed netlist, 279 conversions checked. The planted fault
        ``slice_rest_from_halves``, the slice as it was, leaves 48 wrong (the sign-off run inside
-       ``.ci/run`` on a clean clone of CICOMMIT).
+       ``.ci/run`` on a clean clone of 8d625ef).
    * - X2
      - ``in_reset``, a workaround for Verilator, drove all eleven gate enables from rst_n in the
        silicon, and a lint waiver hid it.

@@ -22,9 +22,9 @@ set_output_delay -min 0 -clock clk $host_outputs
 
 # the comparator decides within 25 ns after cmp_clk rises at the falling edge, and its SR latch holds
 # the decision through the reset at the rising edge, so cmp changes only in the low half. Its
-# shortest decision is taken as 1 ns. The README gives 2.83 ns at 1 mV at slow, and the model's
-# parameters at tt 1.97 ns at 1 mV less 0.125 ns for each factor of e in overdrive, which leaves
-# 1.13 ns at 0.8 V; cmp_clk's own path from the falling edge covers what fast takes off that.
+# shortest decision is taken as 1 ns: the model's block run at fast gives 1.60 ns at 1 mV less
+# 0.084 ns for each factor of e in overdrive, 1.03 ns at 0.8 V, and cmp_clk's own path from the
+# falling edge comes on top.
 set_input_delay -max [expr {0.5 * $period + 30}] -clock clk [get_ports cmp]
 set_input_delay -min [expr {0.5 * $period + 1}] -clock clk [get_ports cmp]
 

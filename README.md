@@ -109,8 +109,8 @@ and the root's sinks hang on two `sg13g2_buf_1`. The ports carry no buffers, bec
 drive the neighbouring analog interface and a buffer on each dac line would switch with it; the
 constraints give every input the drive of an `sg13g2_buf_4` and every output 10 fF. cmp has a
 minimum input delay of half a period plus 1 ns, because it changes only after the comparator
-decides in the low half (its decision at 0.8 V of overdrive takes 1.13 ns in the model's tt block
-run). rst_n's own path is bounded to half a period and its removal is not timed; the recovery and
+decides in the low half (its decision at 0.8 V of overdrive takes 1.03 ns in the model's block
+run at fast, 1.13 ns at tt). rst_n's own path is bounded to half a period and its removal is not timed; the recovery and
 removal of the synchroniser's output are.
 
 ## Model
@@ -150,7 +150,7 @@ frequency is not in the model.
 ## Results
 
 Every figure below comes from the sign-off run of `signoff/nicmonsar.toml` inside `.ci/run` on a
-clean clone of commit 377796b on 2026-12-24. The comparator, the array and the drivers are
+clean clone of commit 8d625ef on 2026-12-25. The comparator, the array and the drivers are
 simulated from their extracted layouts (Magic, capacitance only) in every bench that holds them,
 and the model takes its block parameters from those netlists; the bootstraps and the kit's
 standard cells are simulated from their schematics, with the estimated top-level wires of
@@ -160,17 +160,17 @@ own values file calls every converter row here schematic. The benches are in `be
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| sndr, -1 dBFS at 99.56 kHz, 4096 points | ≥ 54 dB | 58.7 | 59.7 | 58.7 | model |
-| SNDR with the correction turned off, code B + 1 (printed beside it) | | 58.6 | 59.4 | 58.4 | model |
-| ENOB, (SNDR - 1.76) / 6.02 | | 9.47 | 9.63 | 9.46 | model |
-| sfdr (stretch) | ≥ 70 dB | 66.6, unmet | 75.2 | 67.3, unmet | model |
+| sndr, -1 dBFS at 99.56 kHz, 4096 points | ≥ 54 dB | 59.0 | 59.7 | 58.7 | model |
+| SNDR with the correction turned off, code B + 1 (printed beside it) | | 58.7 | 59.4 | 58.5 | model |
+| ENOB, (SNDR - 1.76) / 6.02 | | 9.51 | 9.62 | 9.46 | model |
+| sfdr (stretch) | ≥ 70 dB | 68.3, unmet | 73.7 | 67.5, unmet | model |
 | model_agreement, largest code difference on the 21 DC inputs | ≤ 1 LSB | 1 | 1 | 1 | model and transistors |
 | dc_linearity, corrected endpoint error over 21 DC inputs | ≤ 1.5 LSB | 0.70 | 0.95 | 1.00 | comparator, array and drivers extracted, bootstraps schematic |
 | raw binary endpoint error (printed beside it) | | 0.70 | 0.95 | 1.00 | same run |
 | full_scale, codes left at ±0.8 V (own row) | ≥ 1 LSB | 17 | 18 | 16 | same run |
-| function_tt, largest deviation of a -1 dBFS sine from its fit | ≤ 2 LSB | 0.55 | | | same netlists |
+| function_tt, largest deviation of a -1 dBFS sine from its fit | ≤ 2 LSB | 0.72 | | | same netlists |
 | offset, worst of 10 mismatch seeds | ≤ 8 LSB | 3.5 | | | same netlists |
-| power (vdda 2.45 pJ and vref 1.99 pJ a conversion), analog alone | ≤ 6 µW | 0.89 | | | same netlists |
+| power (vdda 2.44 pJ and vref 1.88 pJ a conversion), analog alone | ≤ 6 µW | 0.86 | | | same netlists |
 | droop over one conversion | ≤ 1 LSB | | | 0.0008 | same netlists |
 | decision_time at 1 mV | ≤ 25 ns | | 2.83 | | extracted comparator |
 | comparator_noise, .noise estimate (stretch) | ≤ 0.5 mV rms | 0.23 | 0.19 | 0.27 | extracted comparator |
@@ -185,39 +185,47 @@ The logic rows run once, without corners, and the flow times its own corners:
 
 | row | limit | figure | run |
 |---|---|---|---|
-| logic_bench, failed self-checks (333,407 checks over 2,515 conversions, and the replay of a trace of 502 conversions in Icarus) | 0 | 0 | Verilator, logic with the model |
-| stream_reassembly, framed conversions whose reassembled stream differs from the code (984 frames) | 0 | 0 | same run |
+| logic_bench, failed self-checks (400,412 checks over 3,018 conversions, among them two traces of 503 conversions with tst_en low and high, each replayed in Icarus) | 0 | 0 | Verilator, logic with the model |
+| stream_reassembly, framed conversions whose reassembled stream differs from the code (1,484 frames) | 0 | 0 | same run |
 | correction_adds_only, conversions whose code is below B | 0 | 0 | same run |
 | logic_reset, outputs unknown during and after reset | 0 | 0 | Icarus |
 | route_violations, router DRC, antenna and the kit's KLayout DRC (its whole-chip density rules left out) | 0 | 0 | stock OpenROAD flow |
-| setup_slack, 5 % derate, worst of slow (8.49 ns) and fast (9.37 ns) | ≥ 0 ns | 8.49 | same flow |
-| hold_slack, 5 % derate, worst of slow (0.279 ns) and fast (0.106 ns) | ≥ 0 ns | 0.106 | same flow |
-| logic_power, routed logic at tt (own row) | ≤ 8 µW | 7.30 | same flow, typical Liberty |
+| setup_slack, 5 % derate, worst of slow (8.68 ns) and fast (9.45 ns) | ≥ 0 ns | 8.68 | same flow |
+| hold_slack, 5 % derate, worst of slow (0.264 ns) and fast (0.105 ns) | ≥ 0 ns | 0.105 | same flow |
+| logic_power, routed logic at tt (own row) | ≤ 5 µW | 4.81 | same flow, typical Liberty |
+| logic_recovery, wrong conversions after 40 reset releases and 53 flop upsets, 279 conversions checked (own row) | 0 | 0 | recovery bench in the same flow, routed netlist in Icarus at tt |
 
 Power at tt, 1.2 V, 27 C and 200 kS/s:
 
 | part | power | run |
 |---|---|---|
-| comparator, bootstraps, drivers and reference (the power row, ≤ 6 µW) | 0.89 µW | `power`, transistors |
-| logic, routed, in continuous conversions with tst_en low (373 cells, 67 flops, 12 clock gates) | 7.30 µW | `flow`, OpenSTA's report at the typical Liberty |
-| the same with each clock pin's internal power tables counted once | 6.06 µW | same flow |
-| of the logic, its clock tree | 2.48 µW | same flow |
-| of the logic, leakage | 0.08 µW | same flow |
-| total, with the report's figure | 8.19 µW | |
-| Walden figure of merit, P / (2^ENOB fs) with the model's ENOB at tt | 58 fJ per step (6.3 fJ for the analog part alone) | |
+| comparator, bootstraps, drivers and reference (the power row, ≤ 6 µW) | 0.86 µW | `power`, transistors |
+| logic, routed, in continuous conversions with tst_en low (310 cells, 53 flops, 12 clock gates) | 4.81 µW | `flow`, OpenSTA's report at the typical Liberty |
+| the same with each default internal power table counted once | 3.88 µW | same flow |
+| arithmetic floor of the registers and gates that the logic keeps, in the report's accounting | 2.60 µW | same flow, from the typical Liberty |
+| of the logic, its clock tree | 1.46 µW | same flow |
+| of the logic, leakage | 0.06 µW | same flow |
+| logic with tst_en high, every conversion's decisions shifted out | 7.63 µW | same flow |
+| total, with the report's figure and tst_en low | 5.67 µW | |
+| Walden figure of merit, P / (2^ENOB fs) with the model's ENOB at tt | 39 fJ per step (5.9 fJ for the analog part alone) | |
 
-Each register group of the logic is clocked only in the cycles that can change it, so the logic
-takes 7.30 µW where it took 23.2 µW with every register clocked every cycle (the sign-off run of
-e9dd8e6); the seven registers clocked every cycle, the clock tree and the twelve clock gates now
-take most of it. The activity comes from a trace of the logic bench in
-continuous conversions, replayed into the routed netlist in Icarus with the kit's cell models and
-delays at tt; the replay must match the trace at every sample, and OpenSTA annotates all 1193 pins
-of the routed design from it. OpenSTA's report counts each flop clock pin's state-independent
-internal power table on top of its state-dependent ones (14 clock pins), so the flow prints the
-figure with each table counted once beside it; the row holds the report's figure. The reference
-energy, 1.99 pJ a conversion, is over the plan's 1.5 pJ allowance, because the drawn lines charge
-their capacitance to the other lines too (design notes, "Reference energy over the plan's
-allowance").
+The logic took 23.2 µW with every register clocked every cycle (the sign-off run of e9dd8e6) and
+7.30 µW with each group gated (the sign-off run of 377796b). It now takes 4.81 µW, under the
+project's row of 5 µW, but not at the 4 µW that was aimed at: the gates' idle and enable cost
+(about 0.94 µW) and the fanout buffers that synthesis puts on the counter's lowest bit and on cmp
+(0.34 µW) stand between it and the floor (design notes, "Logic power, third attempt"). The
+activity comes from traces of the logic bench in continuous conversions with tst_en low and
+high, replayed into the routed netlist in Icarus with the kit's cell models and delays at tt.
+Each replay must match its trace at every sample, and OpenSTA annotates all 1060 pins of the
+routed design from it. OpenSTA's report adds a pin's default internal power table on top of its
+state-dependent ones, on the flops' CLK, D and RESET_B pins, the clock gates' GATE pins, and the
+select and inverted inputs of `sg13g2_mux2_1`, `sg13g2_nand2b_1` and `sg13g2_nor2b_1` in this
+design. The counted-once figure keeps each default table only for the states that no
+conditional table covers, and the flow's log lists the pins. The row holds the report's figure.
+The floor counts every kept flop clock pin in its cheapest state at 0.1 ns slews and pin loads
+without wires (`floor_power()` in `flow/run_flow.py`). The reference energy, 1.88 pJ a
+conversion, is over the plan's 1.5 pJ allowance, because the drawn lines charge their capacitance
+to the other lines too (design notes, "Reference energy over the plan's allowance").
 
 The drawn blocks' own configurations pass in the same CI run, each with DRC by the kit's deck,
 LVS and extraction, and one row on the block alone:
@@ -236,31 +244,41 @@ script (`make layout-rules`, run by `make test` in the same CI run) finds no LU.
 spacing error in the three GDS files.
 
 The correction bench converts 18 DC inputs a quarter LSB apart across the transitions after the b8
-and b7 steps and prints the binary code, E1, E0 and the corrected code of each. At every corner
-the corrected code never steps back and never skips a code. At slow five conversions are
-corrected. At tt and fast the settling bench leaves the MSB steps 0.058 and 0.0020 LSB short, so
-the correction has no work there (1 correction at tt, where the binary code itself reaches 256
-and E1 and E0 add nothing; 0 at fast), and the row that asks for corrections runs at slow alone.
+and b7 steps and prints the binary code, E1, E0 and the corrected code of each. It runs at reltol
+1e-4, a tenth of the other decks' tolerance, because its comparator decides near balance and the
+solver stopped at fast at 1e-3 (design notes, "The correction bench stopped at fast"). At every corner the corrected code never
+steps back and never skips a code. At slow five conversions are corrected. At tt and fast the
+settling bench leaves the MSB steps 0.058 and 0.0020 LSB short, so the correction has no work
+there (1 correction at tt, where the binary code itself reaches 256 and E1 and E0 add nothing; 0
+at fast), and the row that asks for corrections runs at slow alone.
 
 The model's sampler is read where the first decision starts, after the hold has put the b6a
 plates back at vref. Its SFDR misses the stretch row at tt and fast through the third harmonic,
-which has two sources of about the same size: the sampler's bend near the ends of the range
-(0.65 mV at ±0.8 V against a line through the inner inputs, at tt and at fast) and the drawn
-array's systematic ratio errors (at most 0.04 LSB, but in a smooth pattern over the weights).
-With the parameters of this run changed one at a time, a straight sampler gives 73.3 dB at tt and
-72.6 dB at fast, ideal ratios 69.8 dB and 71.5 dB, and both 78.7 dB and 77.3 dB. The correction adds
-up to 0.3 dB at slow, where the MSB steps are left short. Every planted fault is caught in the
-same run: `slow_msb_rise` by settling_error, `slow_b7_rise` by the model's SNDR, `stream_e0_from_raw`
-by stream_reassembly, `latch_nmos_length` by the comparator's LVS and `cdac_b8_unit_on_b7` by the
-array's ratio row. `doc/datasheet.rst` is generated from this run and the model (`make datasheet`).
+which has two sources: the sampler's bend near the ends of the range, the larger, and the drawn
+array's systematic ratio errors. A bit's weight adds its a and b halves, so its error is larger
+than a group's: against the array's mean unit the bits are within 0.067 LSB of their weights at
+tt (b5, the weight of D6) and 0.074 LSB at fast, and that pattern alone gives an INL of 0.15 and
+0.16 LSB. With the block parameters of this run changed one at a time (`make sfdr-sources`), a
+straight sampler (the line through its nine inner inputs) gives 76.1 dB at tt and 73.0 dB at fast,
+ideal ratios 70.9 dB and 72.0 dB, and both 77.2 dB and 75.9 dB. The SFDR at tt moved from 66.6 dB
+in the run of 377796b to 68.3 dB, mostly because the first conversion now starts two clock edges
+later and the record samples other points of the sine: with the sine's phase moved back by those
+two periods the same parameters give 67.1 dB. The sine bench's largest fit error at tt moved from
+0.55 LSB to 0.72 LSB; its 32 codes also fall on other points of the sine now, which was not
+separated from other causes. The correction adds up to 0.3 dB at slow, where the
+MSB steps are left short. Every planted fault is caught in the same run: `slow_msb_rise` by
+settling_error, `slow_b7_rise` by the model's SNDR, `stream_e0_from_raw` by stream_reassembly,
+`slice_rest_from_halves` by logic_recovery, `latch_nmos_length` by the comparator's LVS and
+`cdac_b8_unit_on_b7` by the array's ratio row. `doc/datasheet.rst` is generated from this run and
+the model (`make datasheet`).
 
 ngspice devices are silent in transient, so the noise figure is an estimate from `.noise` over
 the comparator's integration phase. The bootstrap's largest device voltage, 1.337 V at fast, is
 the edge of smp coupling onto nodes held at the 1.32 V supply; it stands unmet in
 `signoff/pending` after three attempts. The crossings of the supply,
 temperature and process ranges and the mismatch sweep (`make crossings`, `make mismatch`,
-2026-12-24, on the drawn core) are recorded in `doc/characterisation.rst`: every block works at
-every crossing, the bootstrap row misses at the four with a 1.32 V supply (worst 1.337 V), the
+2026-12-24, on the drawn core, and `dc_transfer` again at every crossing with the present logic on
+2026-12-25) are recorded in `doc/characterisation.rst`: every block works at every crossing, the bootstrap row misses at the four with a 1.32 V supply (worst 1.337 V), the
 offset over 100 seeds has a sigma of 1.98 LSB and a worst case of 5.5 LSB, and of the ten
 `dc_transfer` seeds one stopped the solver at the sign-off tolerance (it converts at a tighter
 one) and nine have an endpoint error of 1.00 LSB or less. `signoff/pending` lists every row
@@ -283,20 +301,24 @@ of `requirements.txt`.
 | `make test` | builds the co-simulation library, the model, the CDAC netlist and the three layouts from source, runs the Python and co-simulation tests and the layout rule script, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make model` | builds the model in closed loop with the logic (`build/model/model_bench`), which the `model` and `agreement` benches run |
 | `make logic` | runs the logic bench: the logic with the model in Verilator, the reset test in Icarus, and the trace of continuous conversions that the flow replays |
-| `make flow` | takes `sar_logic` through the stock OpenROAD flow, replays the logic bench's trace into the routed netlist, and prints violations, slack at slow and fast, and the logic's power |
+| `make flow` | takes `sar_logic` through the stock OpenROAD flow, replays the logic bench's two traces into the routed netlist, runs the recovery bench on it, and prints violations, slack at slow and fast, the logic's power and the recovery figures |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from a whole sign-off run (`RUN`, `RUN_NAME`) and the model |
 | `make crossings` | outside CI: each block's shortest bench and `dc_transfer` at the crossings of the supply, temperature and process ranges (`characterisation/crossings.toml`) |
 | `make mismatch` | outside CI: `offset` over 100 mismatch seeds and `dc_transfer` over 10 at tt, with a summary |
+| `make sfdr-sources` | outside CI: the model's SFDR with the sampler's bend and the array's ratio errors taken out one at a time, and each bit's weight error, from the block parameters of a whole sign-off run (`RUN`) |
 
-`.ci/run` installs what the project uses and runs `make test`. On 2026-12-24 the whole of
-`.ci/run` on a clean clone of commit 377796b, with an empty HOME, took 23 minutes on 8 cores
-(18:51 to 19:14 UTC), 22 of them in the converter's sign-off run (18 for its rows, 4 for its
-planted faults); the three drawn blocks' own configurations took under half a minute together. By
-the times of its run folders, the 32 conversions of `sine` took about 14 minutes, `agreement` 12
-minutes at each corner, `dc_transfer` 10, `correction` 8, the `flow` bench 3.4 and `model` 2.3.
-It ended as it should: the comparator, the array and the drivers SIGNOFF PASS, the converter
-SIGNOFF OPEN with 22 of its 23 items met (bootstrap_voltage open), and all five planted faults
-caught.
+`.ci/run` installs what the project uses and runs `make test`. On 2026-12-25 the whole of
+`.ci/run` on a clean clone of commit 8d625ef, with an empty HOME, took 34.5 minutes on 8 cores
+(02:35 to 03:10 UTC), 33 of them in the converter's sign-off run (28 for its rows, 5 for its
+planted faults); the three drawn blocks' own configurations took under a minute together. That is
+above the 30 minutes aimed at. By the times of its run folders, the 32 conversions of `sine` took
+19 minutes, `agreement` 15 to 16 minutes at each corner, `correction` 15 to 16, `dc_transfer` 12,
+the `flow` bench 3.9 and `model` 2.5. The host ran slower that day than in the CI run of 377796b
+(`sine` then took 14 minutes, and the `power` bench of e06b7c7 and of the present logic took the
+same 2 minutes 36 seconds on it), and `correction`, now at a tenth of the tolerance, took 15 to 16
+minutes a corner where it took 12 to 13 at the former tolerance in the CI run of 6424661. The run ended as it should: the comparator, the array and the
+drivers SIGNOFF PASS, the converter SIGNOFF OPEN with 23 of its 24 items met (bootstrap_voltage
+open), and all six planted faults caught.
 
 ## Files
 
@@ -306,10 +328,10 @@ caught.
 | `layout/` | the layout scripts of the comparator, the array and the drivers, and the project's own layout rule script |
 | `rtl/` | the logic, its d_cosim wrapper and the clock-gate cell's simulation model |
 | `model/` | the real-number model, its closed-loop bench, the block runs that give its parameters, and the `model` and `agreement` benches |
-| `flow/` | the OpenROAD flow script of the logic, its design configuration and constraints |
-| `benches/` | ngspice decks, one a row, and the harness that they share; the logic bench in `benches/logic/` |
+| `flow/` | the OpenROAD flow script of the logic, its design configuration, constraints and clock-tree hook, and the Liberty reader behind the power figures |
+| `benches/` | ngspice decks, one a row, and the harness that they share; the logic bench and the recovery bench in `benches/logic/` |
 | `measure/` | endpoint fit, sine fit, correction staircase, spectrum, code density and test-stream code that the benches run |
-| `characterisation/` | the crossings configuration, the mismatch summary and the datasheet generator, run outside CI |
+| `characterisation/` | the crossings configuration, the mismatch summary, the SFDR sources and the datasheet generator, run outside CI |
 | `tests/` | tests of the measurement code, the parameter fits and the rule script, the logic bench's test conditions, the co-simulation case, the rule script's layout cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations of the converter and of the three drawn blocks, their limits (the converter's a copy of the locked file) and the pending list |
 | `doc/` | the datasheet and its plots (generated, with its template), the design review table, the design notes, the characterisation record and the three layout pictures |
