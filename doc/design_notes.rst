@@ -489,9 +489,10 @@ These notes come from the logic bench, the recovery bench and runs of ``flow/run
 2026-12-24 and 2026-12-25, on the routed logic at tt unless a note says otherwise.
 
 Slices out of phase after a disturbance
-   Symptom: forcing both a halves of one weight low once left that slice out of phase in every
-   later conversion (RTL), and on the routed netlist a release of rst_n 0.32 ns to 1.00 ns before a
-   rising edge locked up to 8 slices. Cause: a slice told its decision edge from its eoc edge by
+   Symptom: in the review of the drawn array and the gated logic (finding X1), forcing both a
+   halves of one weight low once left that slice out of phase in every later conversion (RTL), and
+   on the routed netlist a release of rst_n 0.32 ns to 1.00 ns before a rising edge locked up to 8
+   slices. Cause: a slice told its decision edge from its eoc edge by
    its own a halves, and the gates held open by reset passed the release edge while their flops
    had already left reset. Fix: a slice takes cmp at its own decision only and returns to rest on
    every other edge where it is clocked, and rst_n is released through a two-flop synchroniser, so
@@ -513,8 +514,8 @@ A comment read as a pragma
    whose first word is the tool's name is read as a directive. Fix: the comment was reworded.
 
 A forced pin that reached other cells
-   Symptom: forcing one flop's D pin in Icarus also changed the cells that share its net. Cause:
-   Icarus forces the whole net when one port on it is forced. Fix: the recovery bench writes a copy
+   Symptom: forcing one flop's D pin in Icarus would also have changed the cells that share its
+   net. Cause: Icarus forces the whole net when one port on it is forced. Fix: the recovery bench writes a copy
    of the netlist in which each flop's D and CLK pins hang on a zero-delay wire of their own, and
    forces that wire alone.
 

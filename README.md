@@ -109,9 +109,10 @@ and the root's sinks hang on two `sg13g2_buf_1`. The ports carry no buffers, bec
 drive the neighbouring analog interface and a buffer on each dac line would switch with it; the
 constraints give every input the drive of an `sg13g2_buf_4` and every output 10 fF. cmp has a
 minimum input delay of half a period plus 1 ns, because it changes only after the comparator
-decides in the low half (its decision at 0.8 V of overdrive takes 1.03 ns in the model's block
-run at fast, 1.13 ns at tt). rst_n's own path is bounded to half a period and its removal is not timed; the recovery and
-removal of the synchroniser's output are.
+decides in the low half. Its decision at 0.8 V of overdrive takes 1.03 ns at fast and 1.13 ns at
+tt, by the delay and regeneration figures of the extracted comparator in the model's block runs
+(the CI run of 8d625ef). rst_n's own path is bounded to half a period and its removal is not
+timed; the recovery and removal of the synchroniser's output are.
 
 ## Model
 
@@ -213,7 +214,8 @@ The logic took 23.2 µW with every register clocked every cycle (the sign-off ru
 7.30 µW with each group gated (the sign-off run of 377796b). It now takes 4.81 µW, under the
 project's row of 5 µW, but not at the 4 µW that was aimed at: the gates' idle and enable cost
 (about 0.94 µW) and the fanout buffers that synthesis puts on the counter's lowest bit and on cmp
-(0.34 µW) stand between it and the floor (design notes, "Logic power, third attempt"). The
+(0.34 µW) stand between it and the floor, by OpenSTA's power of each instance in a flow run of
+the same RTL with the same figures (design notes, "Logic power, third attempt"). The
 activity comes from traces of the logic bench in continuous conversions with tst_en low and
 high, replayed into the routed netlist in Icarus with the kit's cell models and delays at tt.
 Each replay must match its trace at every sample, and OpenSTA annotates all 1060 pins of the
@@ -246,8 +248,8 @@ spacing error in the three GDS files.
 The correction bench converts 18 DC inputs a quarter LSB apart across the transitions after the b8
 and b7 steps and prints the binary code, E1, E0 and the corrected code of each. It runs at reltol
 1e-4, a tenth of the other decks' tolerance, because its comparator decides near balance and the
-solver stopped at fast at 1e-3 (design notes, "The correction bench stopped at fast"). At every corner the corrected code never
-steps back and never skips a code. At slow five conversions are corrected. At tt and fast the
+solver stopped at fast at 1e-3 (design notes, "The correction bench stopped at fast"). At every
+corner the corrected code never steps back and never skips a code. At slow five conversions are corrected. At tt and fast the
 settling bench leaves the MSB steps 0.058 and 0.0020 LSB short, so the correction has no work
 there (1 correction at tt, where the binary code itself reaches 256 and E1 and E0 add nothing; 0
 at fast), and the row that asks for corrections runs at slow alone.
