@@ -109,14 +109,16 @@ test-cosim: $(COSIM_LIBRARY)
 crossings: all
 	mkdir -p $(BUILD)/crossings
 	cd $(ROOT) && signoff sim -j 6 --out $(BUILD)/crossings/run characterisation/crossings.toml \
-	  settling decision noise droop bootstrap cdac_ratio driver_tau dc_transfer 2>&1 | tee $(BUILD)/crossings/sim.log
+	  settling decision noise droop bootstrap cdac_ratio driver_tau crosstalk powerdown dc_transfer 2>&1 | tee $(BUILD)/crossings/sim.log
 	cat $(BUILD)/crossings/run/spec/table.md
 
-# outside CI: offset over 100 seeds and dc_transfer over 10, at tt
+# outside CI: offset of each channel over 100 seeds and dc_transfer over 10, at tt
 mismatch: all
 	cd $(ROOT) && signoff sim -j 6 --samples 100 --corner tt --out $(BUILD)/mismatch/offset signoff/nicmonsar.toml offset
+	cd $(ROOT) && signoff sim -j 6 --samples 100 --corner tt --out $(BUILD)/mismatch/offset_channel1 signoff/nicmonsar.toml offset_channel1
 	cd $(ROOT) && signoff sim -j 6 --samples 10 --corner tt --out $(BUILD)/mismatch/dc_transfer signoff/nicmonsar.toml dc_transfer
-	cd $(ROOT) && python3 -m characterisation.mismatch $(BUILD)/mismatch/offset 100 $(BUILD)/mismatch/dc_transfer 10
+	cd $(ROOT) && python3 -m characterisation.mismatch $(BUILD)/mismatch/offset 100 $(BUILD)/mismatch/dc_transfer 10 \
+	  $(BUILD)/mismatch/offset_channel1 100
 
 # doc/datasheet.rst and its plots from a whole sign-off run and the model, for example
 # make datasheet RUN=build/signoff/nicmonsar RUN_NAME="the sign-off run of commit abc1234"

@@ -9,6 +9,7 @@ bootstrapped sampling switch, full-scale steps and hold leakage
 * supplies
 vcell vdda 0 {vdd}
 vlogic vddd 0 {vdd}
+vrefsource vref 0 {vref}
 
 * input steps between 0.2 V and 1.0 V, each in a hold
 vsource source 0 pwl(0 0.2 1u 0.2 1.001u 1.0 6u 1.0 6.001u 0.2)
@@ -19,7 +20,7 @@ vsmp smp_source 0 pulse(0 {vdd} 10n 1n 1n 356.14n 5u)
 rsmp smp_source smp_in 50
 xbuffer smp smp_in vddd 0 sg13g2_buf_1
 
-xdut vin vout vbottom smp vdda 0 bootstrap
+xdut vin vout vbottom smp vref vdda 0 bootstrap
 
 * top-plate load, 512 units of 4 fF as four plates, plus comparator and routing
 xload1 vout 0 cap_cmim w=18.42u l=18.42u
@@ -43,9 +44,15 @@ set num_threads=1
 tran 0.1n 10.4u 0 1n
 
 * terminal pairs of every device
-let switch_gs = abs(v(xdut.gate) - v(vout))
-let switch_gd = abs(v(xdut.gate) - v(vin))
-let switch_ds = abs(v(vin) - v(vout))
+let switch_input_gs = abs(v(xdut.gate) - v(xdut.middle))
+let switch_input_gd = abs(v(xdut.gate) - v(vin))
+let switch_input_ds = abs(v(vin) - v(xdut.middle))
+let switch_top_gs = abs(v(xdut.gate) - v(vout))
+let switch_top_gd = abs(v(xdut.gate) - v(xdut.middle))
+let switch_top_ds = abs(v(xdut.middle) - v(vout))
+let middle_clamp_gs = abs(v(xdut.gate) - v(vref))
+let middle_clamp_gd = abs(v(xdut.gate) - v(xdut.middle))
+let middle_clamp_ds = abs(v(xdut.middle) - v(vref))
 let bottom_switch_gs = abs(v(xdut.gate) - v(vbottom))
 let bottom_switch_gd = abs(v(xdut.gate) - v(vin))
 let bottom_switch_ds = abs(v(vin) - v(vbottom))
@@ -122,7 +129,7 @@ let release_keep_ds = abs(v(xdut.release))
 * largest device voltage
 * a failed meas leaves its 99 V sentinel, which fails the limit
 let worst = 0
-foreach pair switch_gs switch_gd switch_ds bottom_switch_gs bottom_switch_gd bottom_switch_ds bottom_reset_gs bottom_reset_gd bottom_reset_ds bottom_track_gs bottom_track_gd bottom_track_ds bottom_track_p_gs bottom_track_p_gd bottom_track_p_ds connect_p_gs connect_p_gd connect_p_ds connect_n_gs connect_n_gd connect_n_ds top_charge_gs top_charge_gd top_charge_ds gate_charge_gs gate_charge_gd gate_charge_ds drive_off_gs drive_off_gd drive_off_ds drive_hold_gs drive_hold_gd drive_hold_ds drive_start_gs drive_start_gd drive_start_ds drive_follow_gs drive_follow_gd drive_follow_ds pull_cascode_gs pull_cascode_gd pull_cascode_ds pull_gs pull_gd pull_ds discharge_p1_gs discharge_p1_gd discharge_p1_ds discharge_p2_gs discharge_p2_gd discharge_p2_ds discharge_n1_gs discharge_n1_gd discharge_n1_ds discharge_n2_gs discharge_n2_gd discharge_n2_ds sense_gs sense_gd sense_ds release_smp_gs release_smp_gd release_smp_ds release_sense_gs release_sense_gd release_sense_ds release_n1_gs release_n1_gd release_n1_ds release_n2_gs release_n2_gd release_n2_ds release_keep_gs release_keep_gd release_keep_ds
+foreach pair switch_input_gs switch_input_gd switch_input_ds switch_top_gs switch_top_gd switch_top_ds middle_clamp_gs middle_clamp_gd middle_clamp_ds bottom_switch_gs bottom_switch_gd bottom_switch_ds bottom_reset_gs bottom_reset_gd bottom_reset_ds bottom_track_gs bottom_track_gd bottom_track_ds bottom_track_p_gs bottom_track_p_gd bottom_track_p_ds connect_p_gs connect_p_gd connect_p_ds connect_n_gs connect_n_gd connect_n_ds top_charge_gs top_charge_gd top_charge_ds gate_charge_gs gate_charge_gd gate_charge_ds drive_off_gs drive_off_gd drive_off_ds drive_hold_gs drive_hold_gd drive_hold_ds drive_start_gs drive_start_gd drive_start_ds drive_follow_gs drive_follow_gd drive_follow_ds pull_cascode_gs pull_cascode_gd pull_cascode_ds pull_gs pull_gd pull_ds discharge_p1_gs discharge_p1_gd discharge_p1_ds discharge_p2_gs discharge_p2_gd discharge_p2_ds discharge_n1_gs discharge_n1_gd discharge_n1_ds discharge_n2_gs discharge_n2_gd discharge_n2_ds sense_gs sense_gd sense_ds release_smp_gs release_smp_gd release_smp_ds release_sense_gs release_sense_gd release_sense_ds release_n1_gs release_n1_gd release_n1_ds release_n2_gs release_n2_gd release_n2_ds release_keep_gs release_keep_gd release_keep_ds
   let peak_$pair = 99
   meas tran peak_$pair max $pair
   let peak = peak_$pair
@@ -141,6 +148,24 @@ if settle_fall > settle_rise
   let track_error_mv = 1e3 * settle_fall
 end
 echo "track_error_mv = $&track_error_mv"
+
+* boosted gate against the input late in tracking, at the high and the low input
+meas tran gate_high find v(xdut.gate) at=5366.5n
+meas tran gate_low find v(xdut.gate) at=10366.5n
+let gate_boost_v = gate_high - 1.0
+if gate_low - 0.2 < gate_boost_v
+  let gate_boost_v = gate_low - 0.2
+end
+echo "gate_boost_v = $&gate_boost_v"
+
+* T-switch middle node against vref in hold, under either input
+meas tran middle_high find v(xdut.middle) at=9.9u
+meas tran middle_low find v(xdut.middle) at=4.9u
+let middle_offset_mv = 1e3 * abs(middle_high - v(vref)[0])
+if abs(middle_low - v(vref)[0]) > abs(middle_high - v(vref)[0])
+  let middle_offset_mv = 1e3 * abs(middle_low - v(vref)[0])
+end
+echo "middle_offset_mv = $&middle_offset_mv"
 
 * hold droop, vout low under a high vin, then vout high under a low vin
 let load_cap = @c.xload1.c1[capacitance] + @c.xload2.c1[capacitance] + @c.xload3.c1[capacitance] + @c.xload4.c1[capacitance] + @c.xwire_load.c1[capacitance]

@@ -1,6 +1,7 @@
 * nicmonsar correction: dc inputs a quarter LSB apart across the transitions after the b8 and b7 steps
 
 .include harness.sp
+.include idle_channel.inc
 
 * At fast the solver stopped with "timestep too small" in one E0 decision at the sign-off
 * tolerance, so this deck runs at a tenth of it.

@@ -1,6 +1,7 @@
 * nicmonsar dc_transfer: 21 dc inputs across the full scale, endpoint fit raw and corrected
 
 .include harness.sp
+.include idle_channel.inc
 
 * 21 differential inputs from -0.8 V to +0.8 V, each held from a quarter conversion
 * before its own conversion starts

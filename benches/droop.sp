@@ -47,7 +47,10 @@ xfall fall fall_pad vddd 0 sg13g2_buf_1
 xhigh high vddd 0 sg13g2_tiehi
 xlow low vddd 0 sg13g2_tielo
 
-xcore vinp vinn vref vdda 0 smp hold cmpclk
+* channel 1's switches stay off, their inputs at the common mode
+vin1p in1p 0 0.6
+vin1n in1n 0 0.6
+xcore vinp vinn in1p in1n vref vdda 0 smp 0 hold cmpclk
 + rise high rise high rise high rise high rise high rise high rise high rise high rise rise
 + low fall low fall low fall low fall low fall low fall low fall low fall low fall
 + outp outn adc_core

@@ -1,5 +1,7 @@
 * nicmonsar harness: supplies, clock, logic in the loop and the analog core
-* a deck that includes it supplies inp_source, inn_source, and the control section
+* a deck that includes it supplies inp_source and inn_source (channel 0), in1p_source and
+* in1n_source (channel 1), the logic inputs channel and powerdown, and the control section;
+* idle_channel.inc gives a deck that converts channel 0 alone its channel 1 and logic inputs
 
 .include core.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -20,6 +22,8 @@ rref vref_source vref 10
 * input source resistance
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
+rin1p in1p_source vin1p 1k
+rin1n in1n_source vin1n 1k
 
 * clock
 vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n {tclk / 2 - 1n} {tclk})
@@ -31,20 +35,21 @@ vreset reset 0 pwl(0 0 {tedge + tclk / 4} 0 {tedge + tclk / 4 + 1n} {vdd})
 vtest test 0 {vdd}
 
 * logic
-aindigital [clk reset test cmp] [clk_d reset_d test_d cmp_d] logic_input
+aindigital [clk reset test channel powerdown cmp] [clk_d reset_d test_d channel_d powerdown_d cmp_d] logic_input
 .model logic_input adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p
 
-alogic [clk_d reset_d test_d cmp_d]
-+ [smp_d hold_d cmpclk_d
+alogic [clk_d reset_d test_d channel_d powerdown_d cmp_d]
++ [smp0_d smp1_d hold_d cmpclk_d
 +  dp17_d dp16_d dp15_d dp14_d dp13_d dp12_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
 +  dn17_d dn16_d dn15_d dn14_d dn13_d dn12_d dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
 +  code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d eoc_d tst_d] logic
 .model logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=100p
 
 * logic to analog: bridge, then the kit cell that stands for the logic's output stage
-aoutcontrol [smp_d hold_d cmpclk_d] [smp_l hold_l cmpclk_l] logic_output
+aoutcontrol [smp0_d smp1_d hold_d cmpclk_d] [smp0_l smp1_l hold_l cmpclk_l] logic_output
 .model logic_output dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-xsmp smp smp_l vddd 0 sg13g2_buf_1
+xsmp0 smp0 smp0_l vddd 0 sg13g2_buf_1
+xsmp1 smp1 smp1_l vddd 0 sg13g2_buf_1
 xhold hold hold_l vddd 0 sg13g2_buf_1
 xcmpclk cmpclk cmpclk_l vddd 0 sg13g2_buf_1
 
@@ -93,7 +98,7 @@ xdn1 dn1 dn1_l vddd 0 sg13g2_inv_1
 xdn0 dn0 dn0_l vddd 0 sg13g2_inv_1
 
 * analog core
-xcore vinp vinn vref vdda 0 smp hold cmpclk
+xcore vinp vinn vin1p vin1n vref vdda 0 smp0 smp1 hold cmpclk
 + dp17 dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn17 dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + outp outn adc_core

@@ -1,6 +1,7 @@
 * nicmonsar offset: mid-code transition from two conversions a quarter LSB either side of zero
 
 .include harness.sp
+.include idle_channel.inc
 
 .param quarter = {1.6 / 1024 / 4}
 .param tchange = {tstart + 0.75 * tconv}

@@ -1,6 +1,7 @@
 * nicmonsar power: analog supply and reference energy over four conversions of a sine
 
 .include harness.sp
+.include idle_channel.inc
 
 .param fin = {15 / (32 * tconv)}
 .param amplitude = {0.4 * pow(10, -1 / 20)}

@@ -99,7 +99,10 @@ xdn2 dn2 at_vss vddd 0 sg13g2_inv_1
 xdn1 dn1 at_vref vddd 0 sg13g2_inv_1
 xdn0 dn0 n0 vddd 0 sg13g2_inv_1
 
-xcore vinp vinn vref vdda 0 smp hold cmpclk
+* channel 1's switches stay off, their inputs at the common mode
+vin1p in1p 0 0.6
+vin1n in1n 0 0.6
+xcore vinp vinn in1p in1n vref vdda 0 smp 0 hold cmpclk
 + dp17 dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn17 dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + outp outn adc_core

@@ -1,6 +1,7 @@
 * nicmonsar sine: 32 conversions of a -1 dBFS sine at 15/32 of the sample rate
 
 .include harness.sp
+.include idle_channel.inc
 
 .param fin = {15 / (32 * tconv)}
 .param amplitude = {0.4 * pow(10, -1 / 20)}

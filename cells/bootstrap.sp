@@ -1,9 +1,13 @@
-.subckt bootstrap vin vout vbottom smp vdd vss
+.subckt bootstrap vin vout vbottom smp vref vdd vss
 
 * sampling switch
-xswitch vin gate vout vss sg13_lv_nmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ron spread times 2 pF stays below the distortion limit, l above minimum for hold leakage
-xbottom_switch vin gate vbottom vss sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of the switch for the 128 fF of input-sampled bottom plates
-xboost top bottom cap_cmim w=10u l=10u $ 151 fF holds the gate about 0.75 vdd above vin against the gate and top parasitics
+* A T-switch, so that an idle channel cannot reach the floating top plate through the off
+* device. In hold the middle node sits at vref, which keeps switch_top at a Vgs of -0.2 V or less.
+xswitch_input vin gate middle vss sg13_lv_nmos w=6.5u l=0.13u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ in series with switch_top, about the ron of the former single 4u/0.16u device
+xswitch_top middle gate vout vss sg13_lv_nmos w=6.5u l=0.13u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ minimum length, so its channel charge and the sampler's bend stay near the former device's
+xmiddle_clamp middle gate vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gated by the switch gate itself, so it turns on only once the pair is off
+xbottom_switch vin gate vbottom vss sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, for the 128 fF of input-sampled bottom plates
+xboost top bottom cap_cmim w=11.5u l=11.5u $ 200 fF holds the gate about 0.7 vdd above vin against the T-switch gates and the top parasitics
 xfollow gate bottom cap_cmim w=3.6u l=3.6u $ 20 fF drags the gate down with the plate at hold start, faster than gate_charge alone
 
 * smp input
@@ -68,5 +72,10 @@ xrelease_keep release discharge vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10
 xwire_gate gate vss cparasitic c=1f $ short local net
 xwire_top top vss cparasitic c=1f $ short local net
 xwire_bottom bottom vss cparasitic c=1f $ short local net
+xwire_middle middle vss cparasitic c=1f $ short local net
+* The kit's MOS model has no drain-source capacitance in an off device. Until the cell is drawn,
+* each switch device carries the plan's 1.2 fF for a 4u device, scaled to its width.
+xwire_input_ds vin middle cparasitic c=2f $ drain to source across switch_input
+xwire_top_ds middle vout cparasitic c=2f $ drain to source across switch_top
 
 .ends bootstrap

@@ -48,13 +48,25 @@ def offset_summary(offsets):
     return offsets.mean(), offsets.std(ddof=1), worst
 
 
-def main(offset_folder, offset_count, dc_folder, dc_count):
+def main(offset_folder, offset_count, dc_folder, dc_count, channel1_folder=None, channel1_count=0):
     offsets = samples(offset_folder, "offset", ["signed_offset_lsb"], offset_count)[:, 0]
     mean, sigma, worst = offset_summary(offsets)
     print(f"offset over {offset_count} seeds: mean {mean:+.2f} LSB, sigma {sigma:.2f} LSB, worst {worst:+.2f} LSB")
     print(f"offset_mean_lsb = {mean:.3f}")
     print(f"offset_sigma_lsb = {sigma:.3f}")
     print(f"offset_worst_lsb = {worst:.2f}")
+
+    if channel1_folder is not None:
+        channel1 = samples(channel1_folder, "offset_channel1", ["signed_offset_lsb"], channel1_count)[:, 0]
+        mean, sigma, worst = offset_summary(channel1)
+        print(f"channel 1 offset over {channel1_count} seeds: mean {mean:+.2f} LSB, sigma {sigma:.2f} LSB, "
+              f"worst {worst:+.2f} LSB")
+        print(f"channel1_offset_mean_lsb = {mean:.3f}")
+        print(f"channel1_offset_sigma_lsb = {sigma:.3f}")
+        print(f"channel1_offset_worst_lsb = {worst:.2f}")
+        if channel1_count == offset_count:
+            step = channel1 - offsets
+            print(f"channel1_minus_channel0_worst_lsb = {step[np.argmax(np.abs(step))]:.2f}")
 
     names = ["endpoint_error_lsb", "binary_endpoint_error_lsb", "corrections_made", "saturation_margin_lsb"]
     rows = samples(dc_folder, "dc_transfer", names, dc_count)
@@ -67,6 +79,10 @@ def main(offset_folder, offset_count, dc_folder, dc_count):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1], int(sys.argv[2]), sys.argv[3], int(sys.argv[4]))
+        if len(sys.argv) not in (5, 7):
+            raise IndexError("give the offset folder and count, the dc_transfer folder and count, and optionally "
+                             "the channel 1 offset folder and count")
+        extra = (sys.argv[5], int(sys.argv[6])) if len(sys.argv) == 7 else ()
+        main(sys.argv[1], int(sys.argv[2]), sys.argv[3], int(sys.argv[4]), *extra)
     except (SweepError, OSError, IndexError, ValueError) as error:
         sys.exit(f"error: {error}")

@@ -103,6 +103,72 @@ Overshoot at the start of tracking, third attempt
    Other figures of the same runs: leakage 0.0023 nA at tt and 0.065 nA at fast, pedestal spread
    0.44 mV at tt and 1.23 mV at fast, 0.128 pJ a cycle at tt and 0.276 pJ at fast.
 
+Channel 1 and the T-switch
+--------------------------
+
+These notes come from ``signoff sim`` runs of ``bootstrap``, ``droop``, ``crosstalk``,
+``channel_switch`` and ``powerdown`` on 2026-12-25, with the comparator, the array and the drivers
+extracted, and from hand runs of the bootstrap alone and of the model's sampler deck, which the
+project does not keep.
+
+No coupling through an off switch
+   Symptom: ``crosstalk`` gave 7e-5 LSB even through the plain switch, where the plan worked out
+   0.59 LSB. Cause: the kit's MOS model has no drain-source capacitance in an off device (1.7e-25 F
+   for a 4u/0.16u device, against 2.26 fF from gate to drain). Fix: each device of the T carries an
+   estimated 2 fF from drain to source, the plan's 1.2 fF for 4 um scaled to 6.5 um, until the cell
+   is drawn. With 1.2 fF across the plain switch the same deck gives 0.54 LSB at tt.
+
+Boost level fell with the T
+   Symptom: with two 8u/0.16u devices the gate sat 0.745 V above vin at tt, against 0.875 V with
+   the single switch. Cause: four times the gate area on the 151 fF boost capacitor. Fix: two
+   6.5u devices at minimum length and a 200 fF boost capacitor, 0.858 V at tt.
+
+Device voltage at the hold edge
+   Symptom: with 8u/0.16u devices and 248 fF, the largest device voltage reached 1.298 V at tt and
+   1.392 V at fast, on gate_charge at the hold edge. Cause: the bottom-plate reset pulls drive down
+   within 0.15 ns, while the heavier gate lags its 20 fF follow capacitor. Fix: the lighter
+   sizing above, which gives 1.214, 1.131 and 1.337 V at tt, slow and fast, no worse than the
+   single switch.
+
+A longer T bent the sampler
+   Symptom: with 0.16 um devices the sampler's third-order term was 8.2e-4 against 2.3e-4 with
+   0.13 um (model's sampler deck at reltol 1e-4, tt). Fix: minimum length.
+
+Droop at fast rose
+   Symptom: ``droop`` at fast went from 0.0012 LSB to 0.037 LSB. Cause: the former figure was a
+   cancellation. The single switch leaked the plate towards the deck's -full-scale input and so
+   offset a drift of about 0.04 LSB from the rest of the plate; with its input at the common mode
+   in hold it gives 0.043 LSB. No change, against a row of 1 LSB.
+
+The sampler table and the solver's tolerance
+   Symptom: the model's sampler deck, at the sign-off tolerance of reltol 1e-3, puts the single
+   switch's third-order term at -1.9e-3 at tt, against -3.2e-4 at 1e-4 and -2.0e-4 at 1e-5, and
+   its worst distance from a straight line at 0.245 mV against 0.053 and 0.036 mV. Cause: most of
+   the bend that the model takes from the deck is the solver's. Not changed here: the sampler deck
+   and the model's SNDR, SFDR and agreement rows move together with it, and the model's sampler
+   belongs to the work that draws the bootstrap. Finding X6 names the sampler's bend as the larger source of
+   the SFDR miss, which this note puts in doubt.
+
+Plates after a long power-down
+   Symptom: started at 0 V, the top plates rose to about 5 mV at tt and 85 mV at fast over 24 us
+   of power-down. Cause: with the middle node at vref and the top plate near 0 V, the T's top
+   device sits at a Vgs of 0 and leaks from the middle node. The ``powerdown`` deck holds the
+   plates at 0 V with bench switches until shortly before each wake-up, so the first track edge
+   starts from 0 V, the largest step for the switches. The state after a power-down of hours was
+   not simulated.
+
+Power-down power at fast
+   Symptom: ``pd_power`` is 3.2 nW at tt and 110 nW at fast. Cause: leakage. With the supplies split
+   in a copy of the deck, the four bootstraps take 61.5 nA from vdda and 6.1 nA from vref, the
+   comparator 13.6 nA, the drivers 1.1 nA from vdda and 5.5 nA from vref. Which devices inside the
+   bootstrap leak was not run down. The row's limit is set at tt alone.
+
+Run time of the power-down deck
+   Symptom: 7.2 minutes at tt. Cause: the largest step of 1 ns through about 30 us of power-down,
+   and three conversions after each wake-up. Fix: a largest step of 10 ns and two conversions after
+   each wake-up, 2.9 minutes; at tt 1 ns and 10 ns gave the same codes, power and device voltages,
+   and held errors 0.004 LSB apart.
+
 CDAC drivers
 ------------
 
@@ -564,3 +630,38 @@ Logic power, third attempt
    upper two bits behind a gate, and the synchroniser's and the code's gates clocked from the hold
    and eoc gate. Fix: 4.81 uW meets the
    row at 5 uW; the aim of 4 uW is not reached.
+
+Power-down and the second channel in the logic
+----------------------------------------------
+
+These notes come from the logic bench and runs of ``flow/run_flow.py`` on 2026-12-25, on the
+routed logic at tt.
+
+Power over the row with the root gate
+   Symptom: 5.07 uW with the root gate, the pd and channel registers and smp1 added (4.81 uW
+   before). Cause: the root gate on clk (0.14 uW), its entry gate and two registers (0.05 uW) and
+   smp1 (0.02 uW), with the root's sinks still behind two buffers. Change: the four pair gates
+   hang on one gate open over the binary decisions and past eoc, so the root gate has 8 sinks.
+   Result: 5.02 uW, because the flow's ``repair_clock_inverters`` cloned the clock inverter in
+   front of the sample and comparator gates, which made 9 sinks and kept the two buffers.
+
+A clock tree under the inverter
+   Symptom: 5.20 uW once the clone was left out. Cause: the inverter's net, now with two sinks,
+   was a clock net that CTS had not been kept off, and it got a tree of three buffers (0.27 uW).
+   Fix: the clock hook keeps CTS off the inverter's net too, and the root gate drives its 8 sinks
+   itself: 4.98 uW, under the row of 5 uW by 0.02 uW. The delay cells that hold repair puts on the
+   counter's two lower bits (0.06 uW) come from the gates' skew against the root gate's own sinks.
+
+Recovery instants in the past
+   Symptom: the recovery bench stopped with "asked to wait" on its fifteenth power-down. Cause: the
+   instants before a rising edge spread over a whole period, but the bench waited for them from a
+   quarter period after an edge, so the later ones had passed. Fix: each pd and ch instant is
+   taken before the rising edge after next, inside the next cycle.
+
+A wake-up counted from the wrong edge
+   Symptom: every pd fall between 278 ps and 350 ps before the edge after next was reported as
+   waking at the second edge. Cause: the bench reads each edge a quarter period after it, so an
+   edge just before pd fell was counted as the first edge after the wake-up. Fix: that edge's read
+   is let pass before the count starts. Falls within 1 ns of an edge still wake at the edge after
+   it, since pd reaches the root gate's latch through a delay cell that hold repair puts on the
+   input, and such a fall is inside pd's input delay of a fifth of the period anyway.

@@ -5,11 +5,11 @@ The plan was reviewed before design work. Each finding is a concrete case worked
 by hand, with short models and with single-device runs, before the circuits existed. A second
 review, by reading the plan and the specification, later added one case (S1), and a review of the
 landed design added three (V1 to V3). A review of the built specification added W1 to W3 and L1,
-and a review of the plan to draw the rest of the core added P1, P2 and P7. A review of the drawn
+and a review of the plan to draw the rest of the core and to add the two modes added P1 to P10. A review of the drawn
 array and the gated logic added X1 to X6, and a review of the logic plan for recovery and
-power-down added Q1, Q3 and Q4. The same two reviews found X7 (the top-plate parasitic's
-dependence on the held difference), Q2 and Q5 (power-down), which belong to later work on the
-sampler and the power-down and are not in the table yet. The table keeps
+power-down added Q1 to Q5. The review of the drawn array also found X7 (the top-plate parasitic's
+dependence on the held difference), which belongs to later work on the sampler and is not in the
+table yet. The table keeps
 each finding, the case that failed, the fix, and the test or run that covers it now. A run that
 belongs to a part not built yet is named as such, and the part stands in ``signoff/pending``.
 
@@ -339,7 +339,10 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
        that leave cycles 0 to 12.
      - The logic bench checks tst_out in every cycle, with tst_en toggled mid-frame both ways, and
        the replay with tst_en high matches at gate level; the recovery bench counts a one on
-       tst_out outside a frame as a wrong conversion (same run).
+       tst_out outside a frame as a wrong conversion (same run). With power-down built, the logic
+       bench's modes bench keeps tst_en high across power-downs and checks that each frame loaded at
+       the eoc that parked the logic shifts out in the first conversion after the wake-up and
+       reassembles to its code, code 512 among them.
    * - Q4
      - A 4 uW row lay below what the kept registers cost in the report's accounting: the
        synchroniser, smp, hold and eoc clocked every cycle and at least six idle gates add about
@@ -348,3 +351,83 @@ belongs to a part not built yet is named as such, and the part stands in ``signo
      - The registers as in X4, and the row at 5 uW with the floor of the kept registers and gates
        printed beside the figure.
      - ``flow``: ``logic_power_uw`` 4.81 uW and ``logic_power_floor_uw`` 2.60 uW (same run).
+   * - Q2
+     - pd sampled high at the edge that enters cycle 0, with eoc high: a root gate that closes at
+       once blocks the next rising edge but passes the falling one, where smp rises; eoc stays high
+       through the power-down and the wake-up edge takes the counter from 0 to 1.
+     - serious
+     - With pd sampled high at eoc the counter goes to its after-reset state, so smp never rises,
+       and the root gate's enable falls only once the pd register is set and eoc is low, one edge
+       later; the wake-up edge enters cycle 0 as the first edge after reset does.
+     - The modes bench of the logic bench raises pd a nanosecond before an eoc edge and parks the
+       logic at 80 or more eoc edges, checking eoc, smp0 and smp1 at every edge against its
+       reference; the planted fault ``root_gate_before_eoc`` closes the gate on the pd edge and
+       is caught by ``logic_bench`` (the sign-off run named in the README).
+   * - Q5
+     - A reset pulse during power-down: with the root gate's enable free of reset, either pd alone
+       cuts a conversion, or a pd register kept out of reset leaves the clock stopped through the
+       pulse and the synchroniser takes the first two edges after the wake-up.
+     - minor
+     - The synchroniser's output clears the pd register, which opens the root gate, so the
+       synchroniser releases and the logic parks again on its first edge with pd high.
+     - The modes bench pulses rst_n while parked and checks that no conversion starts until pd
+       falls; the reset test counts no unknown output through it (the sign-off run named in the README).
+   * - P4
+     - With ch sampled at eoc alone the conversion after a wake-up used the channel latched before
+       the power-down, and after reset the first cycle 0 sampled nothing, so a reset during
+       power-down ran one conversion.
+     - serious
+     - pd and ch are sampled on every edge that enters cycle 0, the first edge after reset and the
+       wake-up edge included; tst_en at eoc alone.
+     - The modes bench changes ch during power-downs and during a reset and checks each first
+       conversion against the input of the channel asked for (80 wake-ups); the recovery bench
+       changes ch while parked in each of its 24 power-downs (the sign-off run named in the README).
+   * - P5
+     - With the clock running, the clock input cell and the root gate's clock pin take some 40 nW
+       each, over a 20 nW row that would count vddd.
+     - serious
+     - ``pd_power`` holds the analog blocks (vdda, vref). The flow prints the logic's power-down
+       figure with the root gate and the clock input cell, and the datasheet states both.
+     - ``powerdown`` and ``flow`` (the sign-off run named in the README).
+   * - P6
+     - Two more bootstraps, four rows at three corners and another configuration would add 15 to
+       20 minutes to CI.
+     - minor
+     - The new rows run on short decks, ``pd_power`` and ``wake_error`` in one.
+     - The CI time in the README (the sign-off run named in the README).
+   * - P3
+     - A plain off switch couples the idle channel onto the floating top plate through its
+       drain-source capacitance: a full-scale 99.56 kHz sine moves about 0.78 V a side between hold
+       and E0, 0.59 LSB at tt and 0.65 LSB at fast. A T with its middle node at vss would leave the
+       top device at a Vgs of 0 and some 10 nA of leakage.
+     - serious
+     - Each channel's top-plate switch is a T on the boosted gate, with its middle node held at
+       vref in hold by a PMOS on the same gate; the row ``crosstalk`` at 0.2 LSB, measured below one
+       code.
+     - ``crosstalk`` at every corner: the top-plate difference at E0 with the decisions forced
+       alike, channel 1 with the sine against channel 1 at the common mode, worst of three
+       phases (the sign-off run named in the README). The kit's model has no drain-source capacitance in an off device, so each T
+       device carries an estimated 2 fF; with 1.2 fF across the plain switch the same deck gives
+       0.54 LSB at tt (design notes, "No coupling through an off switch").
+   * - P8
+     - Channel 1 was never held to the specification's rows.
+     - minor
+     - ``channel_switch`` compares both channels, alternated every conversion, with channel 0's
+       steady code at the same inputs; channel 1 joins the offset seeds of ``make mismatch``.
+     - ``channel_switch`` at every corner (the sign-off run named in the README), and ``offset_channel1`` in ``make mismatch``,
+       which was not run for this change.
+   * - P9
+     - 20 us of power-down moves the top plates only a few mV; after a long one they sit near 0 V,
+       and the first track edge starts from there.
+     - minor
+     - The wake-up deck starts from top and b6a plates at 0 V and reads the bootstrap's device
+       voltages on the first track edge.
+     - ``powerdown`` at every corner, which prints ``wake_max_device_v`` beside the same figure of
+       a later conversion (the sign-off run named in the README). With the T, the plates rise from 0 V by 5 mV at tt and 85 mV at
+       fast over 24 us (design notes, "Plates after a long power-down").
+   * - P10
+     - Power-down stretches in the logic bench's stimulus would lower the measured activity.
+     - minor
+     - The logic's power row takes its activity from continuous conversions alone.
+     - ``flow``: ``logic_power_uw`` from the trace of continuous conversions with tst_en low; the
+       power-down trace gives only ``logic_powerdown_uw`` (the sign-off run named in the README).

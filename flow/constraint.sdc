@@ -11,9 +11,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 # a CDAC driver's inverter or the comparator's clock input, with its wire
 set_load 0.01 [all_outputs]
 
-# host side: rst_n, tst_en, code, eoc and tst_out meet registers on clk outside the block, which
-# get a fifth of the period each way
-set host_inputs [get_ports {rst_n tst_en}]
+# host side: rst_n, tst_en, ch, pd, code, eoc and tst_out meet registers on clk outside the block,
+# which get a fifth of the period each way
+set host_inputs [get_ports {rst_n tst_en ch pd}]
 set host_outputs [get_ports {code[*] eoc tst_out}]
 set_input_delay -max [expr {0.2 * $period}] -clock clk $host_inputs
 set_input_delay -min 0 -clock clk $host_inputs
@@ -39,8 +39,8 @@ set_false_path -hold -from [get_ports rst_n]
 set analog_outputs [get_ports {dac_p[*] dac_n[*] hold}]
 set_output_delay -max [expr {$period - 10}] -clock clk $analog_outputs
 set_output_delay -min 0 -clock clk $analog_outputs
-set_output_delay -max [expr {$period - 10}] -clock clk -clock_fall [get_ports smp]
-set_output_delay -min 0 -clock clk -clock_fall [get_ports smp]
+set_output_delay -max [expr {$period - 10}] -clock clk -clock_fall [get_ports {smp0 smp1}]
+set_output_delay -min 0 -clock clk -clock_fall [get_ports {smp0 smp1}]
 
 # cmp_clk is the clock itself, so both of its edges are bounded from the clock port instead
 set_output_delay 0 -clock clk [get_ports cmp_clk]

@@ -1,15 +1,34 @@
 # CTS would build an H-tree of five buffers on clk and a buffer tree under every gated clock,
 # although the root has few sinks and an sg13g2_lgcp_1 drives a handful of flops within the slew
-# limits. So the root's sinks are split here into groups of at most 8, the kit's fanout limit, each
-# behind one sg13g2_buf_1 placed at its middle and driven by the clk port. These nets and every
-# gated net with at most 8 flops are marked special while clock_tree_synthesis runs, which makes CTS
-# pass over them, and are cleared again right after; CTS still builds the trees of larger gated
-# nets.
+# limits. The clk port drives the root gate alone. The root gate drives up to 8 sinks itself, the
+# kit's fanout limit; more are split here into groups of at most 8, each behind one sg13g2_buf_1
+# placed at its middle. These
+# nets, the port's and every gated net with at most 8 flops are marked special while
+# clock_tree_synthesis runs, which makes CTS pass over them, and are cleared again right after; CTS
+# still builds the trees of larger gated nets.
 rename clock_tree_synthesis clock_tree_synthesis_all_nets
+
+# The one clock inverter drives the sample and comparator gates, two sinks close together, and CTS
+# is kept off its net too. The flow's repair_clock_inverters would give each gate its own copy, one
+# more sink on the root gate and a second inverter switching every cycle, so it is left out.
+rename repair_clock_inverters repair_clock_inverters_left_out
+proc repair_clock_inverters { } {
+  puts "clock inverters kept as synthesized"
+}
 
 proc split_root_clock { } {
   set block [ord::get_db_block]
-  set root [[$block findBTerm clk] getNet]
+  set port [[$block findBTerm clk] getNet]
+  set gate [$block findInst root_clock_gate]
+  if { $gate == "NULL" } {
+    error "no root_clock_gate in the design"
+  }
+  foreach iterm [$port getITerms] {
+    if { [$iterm isInputSignal] && [[$iterm getInst] getName] != "root_clock_gate" } {
+      error "the clk port drives [[$iterm getInst] getName] besides root_clock_gate"
+    }
+  }
+  set root [[$gate findITerm GCLK] getNet]
   set sinks {}
   foreach iterm [$root getITerms] {
     if { [$iterm isInputSignal] } {
@@ -18,7 +37,7 @@ proc split_root_clock { } {
     }
   }
   if { [llength $sinks] == 0 } {
-    error "the clk port drives no sink"
+    error "root_clock_gate drives no sink"
   }
 
   # groups of equal size along the longer side of the sinks' bounding box
@@ -29,6 +48,10 @@ proc split_root_clock { } {
   set sinks [lsort -integer -index [expr { $width >= $height ? 1 : 2 }] $sinks]
   set count [expr { ([llength $sinks] + 7) / 8 }]
   set size [expr { ([llength $sinks] + $count - 1) / $count }]
+  if { $count == 1 } {
+    puts "clock root: [llength $sinks] sinks driven by root_clock_gate alone"
+    return [list $port $root]
+  }
 
   set master [[ord::get_db] findMaster sg13g2_buf_1]
   set leaves {}
@@ -54,13 +77,22 @@ proc split_root_clock { } {
     puts "clock root group $group: [llength $members] sinks behind clock_root_buffer_$group"
   }
   global_connect
-  return [list $root {*}$leaves]
+  return [list $port $root {*}$leaves]
 }
 
 proc clock_tree_synthesis { args } {
   set skipped [split_root_clock]
+  set root [lindex $skipped 1]
+  foreach iterm [$root getITerms] {
+    set inst [$iterm getInst]
+    if { [$iterm isInputSignal] && [string match "sg13g2_inv_*" [[$inst getMaster] getName]] } {
+      set inverted [[$inst findITerm Y] getNet]
+      lappend skipped $inverted
+      puts "inverted clock [$inverted getName]: [expr { [llength [$inverted getITerms]] - 1 }] sinks, driven by [$inst getName] alone"
+    }
+  }
   foreach inst [[ord::get_db_block] getInsts] {
-    if { [[$inst getMaster] getName] != "sg13g2_lgcp_1" } {
+    if { [[$inst getMaster] getName] != "sg13g2_lgcp_1" || [$inst getName] == "root_clock_gate" } {
       continue
     }
     set net [[$inst findITerm GCLK] getNet]

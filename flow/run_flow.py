@@ -35,11 +35,12 @@ else:
     WORK = ROOT / "build" / "flow" / "work"
 RESULTS = WORK / "orfs" / "results" / "ihp-sg13g2" / "sar_logic" / "base"
 
-# switching activity: the logic bench's traces with tst_en low and high (Verilator, real-number
-# model), replayed into the routed netlist with the kit's cell models and the cells' delays at tt
-# (Icarus)
+# switching activity: the logic bench's traces with tst_en low and high and of a stretch of
+# power-down with the clock running (Verilator, real-number model), replayed into the routed
+# netlist with the kit's cell models and the cells' delays at tt (Icarus)
 ACTIVITY = WORK / "activity"
-TRACES = {"normal": ACTIVITY / "trace.txt", "test": ACTIVITY / "test_trace.txt"}
+TRACES = {"normal": ACTIVITY / "trace.txt", "test": ACTIVITY / "test_trace.txt",
+          "powerdown": ACTIVITY / "powerdown_trace.txt"}
 VCDS = {mode: ACTIVITY / f"sar_logic_{mode}.vcd" for mode in TRACES}
 VCD_SCOPE = "replay_bench/dut"
 REPLAY_BENCH = ROOT / "benches" / "logic" / "replay_bench.sv"
@@ -204,7 +205,8 @@ def make_activity():
     bench = ACTIVITY / "bench"
     bench.mkdir(parents=True)
     text = run("activity_trace", [sys.executable, str(ROOT / "benches" / "logic" / "run.py"),
-                                  f"--trace={TRACES['normal']}", f"--test-trace={TRACES['test']}"],
+                                  f"--trace={TRACES['normal']}", f"--test-trace={TRACES['test']}",
+                                  f"--powerdown-trace={TRACES['powerdown']}"],
                env={"SIGNOFF_DIR": str(bench)}, cwd=ROOT)
     for name in ("failures", "replay_mismatches"):
         if number(rf"^{name} = (\S+)$", text, f"logic bench {name}") != 0:
@@ -258,26 +260,30 @@ def report_power(library, vcd, name):
 # The registers and gates that the logic keeps, for the arithmetic floor. Each row is a register
 # group behind its clock gates: gates, flops under each gate, rising edges that each gate passes in
 # a conversion, times its enable rises in a conversion, and the clock at the gate, which is clk,
-# its inverse or the phase gate's output. The counter's two lower bits are clocked without a gate.
-# Being a Gray code, the counter changes one bit at each edge. The comparator's gate drives cmp_clk
-# and no flop. With tst_en low the test register and the stopped synchroniser cost their gates'
-# idle clock pins alone.
+# its inverse, or the output of the phase gate or of the slices' parent gate. The root gate passes every edge of a running logic, and
+# the clock pins behind it are counted as if on clk. The counter's two lower bits are clocked by the
+# root gate alone. Being a Gray code, the counter changes one bit at each edge. The comparator's
+# gate drives cmp_clk and no flop. With tst_en low the test register and the stopped synchroniser
+# cost their gates' idle clock pins alone.
 CYCLES = 14
 PERIOD_NS = 357.14
 COUNTER_BITS = 2
 COUNTER_TOGGLES = CYCLES
 KEPT = [
+    ("root", 1, 0, 14, 0, "clk"),
     ("cycle counter, upper bits", 1, 2, 5, 4, "clk"),
     ("hold, eoc", 1, 2, 3, 1, "clk"),
     ("reset synchroniser", 1, 2, 0, 0, "phase"),
+    ("pd, channel", 1, 2, 1, 1, "phase"),
     ("code", 1, 10, 1, 1, "phase"),
-    ("smp", 1, 1, 2, 1, "clk_n"),
+    ("smp0, smp1", 1, 2, 2, 1, "clk_n"),
     ("comparator clock", 1, 0, 12, 1, "clk_n"),
-    ("dac slices", 4, 4, 3, 2, "clk"),
+    ("dac slices, their parent gate", 1, 0, 9, 2, "clk"),
+    ("dac slices", 4, 4, 3, 2, "slice"),
     ("b0, dummy pair, D0", 1, 5, 5, 2, "clk"),
     ("test register", 1, 13, 0, 0, "clk"),
 ]
-CLOCK_EDGES = {"clk": CYCLES, "clk_n": CYCLES, "phase": 3}
+CLOCK_EDGES = {"clk": CYCLES, "clk_n": CYCLES, "phase": 3, "slice": 9}
 FLOP = "sg13g2_dfrbpq_1"
 GATE = "sg13g2_lgcp_1"
 CLOCK_INPUT = "sg13g2_buf_1"
@@ -303,14 +309,15 @@ def floor_power(library, kept=KEPT, counter_bits=COUNTER_BITS):
     counter += COUNTER_TOGGLES / 2 * library.output_energy(FLOP, "Q", "CLK", FLOOR_SLEW_NS,
                                                            library.capacitance(FLOP, "D"))
     gated = 0.0
-    sinks = {"clk": counter_bits * flop_pin, "clk_n": 0.0, "phase": 0.0}
+    sinks = {clock: 0.0 for clock in CLOCK_EDGES}
+    sinks["clk"] = counter_bits * flop_pin
     for _, gates, flops, edges, windows, clock in kept:
         load = flops * flop_pin
         gated += gates * (CLOCK_EDGES[clock] * gate_clock + windows * gate_enable
                           + edges * library.output_energy(GATE, "GCLK", "CLK", FLOOR_SLEW_NS, load)
                           + edges * (flops * flop_clock + load * volts ** 2))
         sinks[clock] += gates * gate_pin
-    gated += CLOCK_EDGES["phase"] * sinks["phase"] * volts ** 2
+    gated += sum(CLOCK_EDGES[clock] * sinks[clock] for clock in ("phase", "slice")) * volts ** 2
     inverter_pin = library.capacitance(CLOCK_INVERTER, "A")
     sinks["clk"] += inverter_pin
     clock = CYCLES * (library.output_energy(CLOCK_INPUT, "X", "A", FLOOR_SLEW_NS, sinks["clk"])
@@ -341,7 +348,16 @@ def logic_power():
     report = report_power(TYPICAL, VCDS["normal"], "power")
     counted_once = report_power(once, VCDS["normal"], "power_once")
     test = report_power(TYPICAL, VCDS["test"], "power_test")
-    return report, counted_once, test
+    powerdown = report_power(TYPICAL, VCDS["powerdown"], "power_powerdown")
+    return report, counted_once, test, powerdown
+
+
+def clock_input_power(library):
+    """The clock input cell outside the block, a kit buffer driving the root gate's clock pin, in uW
+    at 2.8 MHz; the routed design has no cell between the clk port and the root gate."""
+    load = library.capacitance(GATE, "CLK")
+    energy = library.output_energy(CLOCK_INPUT, "X", "A", FLOOR_SLEW_NS, load) + load * library.voltage ** 2
+    return 1e6 * energy * 1e-12 / (PERIOD_NS * 1e-9)
 
 
 def main():
@@ -357,8 +373,10 @@ def main():
     slack = {corner: corner_timing(corner) for corner in CORNERS}
     make_activity()
     disturbed = disturb()
-    report, counted_once, test = logic_power()
-    floor = floor_power(liberty.Library(TYPICAL))
+    report, counted_once, test, powerdown = logic_power()
+    typical = liberty.Library(TYPICAL)
+    floor = floor_power(typical)
+    clock_input = clock_input_power(typical)
 
     figures = {
         "violations": route + antenna + drc,
@@ -373,6 +391,10 @@ def main():
         logic_power_floor_uw=round(floor, 3),
         logic_power_counted_once_uw=round(counted_once["total"], 3),
         logic_power_test_uw=round(test["total"], 3),
+        logic_powerdown_uw=round(powerdown["total"] + clock_input, 4),
+        logic_powerdown_leakage_uw=round(powerdown["leakage"], 4),
+        logic_powerdown_clock_uw=round(powerdown["total"] - powerdown["leakage"], 4),
+        logic_powerdown_clock_input_uw=round(clock_input, 4),
         clock_tree_power_uw=round(report["clock"], 3),
         leakage_power_uw=round(report["leakage"], 4),
         pins_annotated=report["annotated"],

@@ -37,9 +37,11 @@ def transistor_deck():
 
     deck = (BENCHES / "dc_transfer.sp").read_text()
     title, body = deck.split("\n", 1)
-    if ".include harness.sp\n" not in body or ".include conversions.inc\n" not in body:
-        raise run.ModelError("dc_transfer no longer includes harness.sp and conversions.inc")
+    included = (".include harness.sp\n", ".include idle_channel.inc\n", ".include conversions.inc\n")
+    if any(line not in body for line in included):
+        raise run.ModelError("dc_transfer no longer includes harness.sp, idle_channel.inc and conversions.inc")
     body = body.replace(".include harness.sp\n", harness)
+    body = body.replace(".include idle_channel.inc\n", (BENCHES / "idle_channel.inc").read_text())
     body = body.replace(".include conversions.inc\n", (BENCHES / "conversions.inc").read_text())
     body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
     header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()

@@ -10,6 +10,11 @@ module model_bench;
   logic        rst_n = 1'b0;
   logic        tst_en = 1'b1;
   logic        cmp;
+  // the model converts channel 0 without power-down: ch and pd stay low, and smp1 never rises
+  logic        ch = 1'b0;
+  logic        pd = 1'b0;
+  logic        smp0;
+  logic        smp1;
   logic        smp;
   logic        hold;
   logic        cmp_clk;
@@ -21,6 +26,8 @@ module model_bench;
   real         vin = 0.0;
 
   sar_logic core (.*);
+
+  assign smp = smp0;
 
   adc_model analog (
       .vin    (vin),

@@ -4,8 +4,11 @@ module sar_logic (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        tst_en,
+    input  logic        ch,
+    input  logic        pd,
     input  logic        cmp,
-    output logic        smp,
+    output logic        smp0,
+    output logic        smp1,
     output logic        hold,
     output logic        cmp_clk,
     output logic [17:0] dac_p,
@@ -29,15 +32,44 @@ module sar_logic (
     return place ^ (place >> 1);
   endfunction
 
-  // Every register group below that is not on clk runs on an sg13g2_lgcp_1 of its own. The gate
-  // latches its enable while its clock is low, so each gated clock rises together with its clock,
-  // and every register, gated or not, takes the values from before the edge. In simulation the
-  // gate's model has no delay: an event-driven simulator updates the gated clocks in the active
-  // region of the edge, before any nonblocking update, and Verilator evaluates them with clk,
-  // ahead of the registers, because they drive edge triggers.
+  // The logic runs on core_clk, clk behind the root gate below. Every register group that is not on
+  // core_clk runs on an sg13g2_lgcp_1 of its own. The gate latches its enable while its clock is
+  // low, so each gated clock rises together with its clock, and every register, gated or not, takes
+  // the values from before the edge. In simulation the gate's model has no delay: an event-driven
+  // simulator updates the gated clocks in the active region of the edge, before any nonblocking
+  // update, and Verilator evaluates them with clk, ahead of the registers, because they drive edge
+  // triggers.
   // No group's enable depends on reset. While reset holds the counter at AfterReset, the groups
   // with a rest state are clocked every cycle, so they reach it at a clock edge even where a
   // simulator sees no reset edge, and they leave it on the first edge after the release as well.
+  // The root gate's enable depends on the pd register, which reset clears.
+
+  // Power-down. pd and ch are sampled on every edge that enters cycle 0: at eoc, on the first edge
+  // after reset and on the wake-up edge. With pd high that edge sends the counter to AfterReset
+  // instead of cycle 0, so no sampling starts, and sets the pd register. The root gate stops the
+  // logic's clock only once the pd register is set, eoc has been cleared by one more edge, and pd
+  // is still high. While parked every register group sits at rest, as in reset: the switches in
+  // hold, the comparator in reset, the bottom plates at their sampling levels, the code at its last
+  // value. pd low opens the root gate at once, so the next rising edge enters cycle 0 as the first
+  // edge after reset does. Reset clears the pd register and with it opens the root gate, so that
+  // the synchroniser releases and the logic parks again on its first edge with pd high.
+  // The conditions on the counter and eoc keep an upset of the pd register from stopping a
+  // conversion.
+  logic        core_clk;
+  logic        root_enable;
+  logic        parked;
+  logic        channel;
+  logic [15:0] state;
+  logic        at_eoc;
+  logic        past_eoc;
+
+  assign root_enable = !(pd && parked && state[AfterReset] && !eoc);
+
+  sg13g2_lgcp_1 root_clock_gate (
+      .GCLK(core_clk),
+      .CLK (clk),
+      .GATE(root_enable)
+  );
 
   // reset synchroniser, stopped once it has released. Its gate takes its clock from the phase gate,
   // which reset holds open, so that it idles in three cycles of 14 only.
@@ -66,15 +98,12 @@ module sar_logic (
   (* fsm_encoding = "none" *)
   logic [3:0] cycle /*verilator split_var*/;
   logic [3:0] next_cycle;
-  logic       at_eoc;
-  logic       past_eoc;
   logic       upper_enable;
   logic       upper_clk;
 
   localparam logic [3:0] ResetCode = gray(AfterReset);
 
   // one-hot decode of the counter, and the states whose next edge changes its upper bits
-  logic [15:0] state;
   logic [15:0] upper_change;
 
   for (genvar step = 0; step < 16; step++) begin : decode
@@ -88,8 +117,10 @@ module sar_logic (
   assign at_eoc   = state[LastCycle];
   assign past_eoc = state[13] || state[14] || state[15];
 
+  // from 13, 14 and 15 the next state is cycle 0, or AfterReset where pd is high. Both codes share
+  // their lower bits with those three, so the upper gate is open there already.
   always_comb begin
-    next_cycle = gray(4'd0);
+    next_cycle = pd ? ResetCode : gray(4'd0);
     for (int step = 0; step < 13; step++)
       if (state[step]) next_cycle = gray(4'(step + 1));
   end
@@ -98,11 +129,11 @@ module sar_logic (
 
   sg13g2_lgcp_1 upper_clock_gate (
       .GCLK(upper_clk),
-      .CLK (clk),
+      .CLK (core_clk),
       .GATE(upper_enable)
   );
 
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge core_clk or negedge reset_n) begin
     if (!reset_n) cycle[1:0] <= ResetCode[1:0];
     else cycle[1:0] <= next_cycle[1:0];
   end
@@ -119,7 +150,7 @@ module sar_logic (
 
   sg13g2_lgcp_1 phase_clock_gate (
       .GCLK(phase_clk),
-      .CLK (clk),
+      .CLK (core_clk),
       .GATE(phase_enable)
   );
 
@@ -133,12 +164,34 @@ module sar_logic (
     end
   end
 
-  // track from the falling edge of cycle 0 to the falling edge of cycle 1
+  // pd and the channel, sampled on the edges that leave 13, 14 and 15, which enter cycle 0 or park.
+  // Their gate hangs on the phase gate, so that it idles in three cycles of 14 only.
+  logic entry_clk;
+
+  sg13g2_lgcp_1 entry_clock_gate (
+      .GCLK(entry_clk),
+      .CLK (phase_clk),
+      .GATE(past_eoc)
+  );
+
+  always_ff @(posedge entry_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      parked  <= 1'b0;
+      channel <= 1'b0;
+    end else begin
+      parked  <= pd;
+      channel <= ch;
+    end
+  end
+
+  // track from the falling edge of cycle 0 to the falling edge of cycle 1, on the channel sampled
+  // as cycle 0 began; smp0 and smp1 are registers of their own, so neither glitches and they are
+  // never high together
   logic clk_n;
   logic sample_enable;
   logic sample_clk;
 
-  assign clk_n         = ~clk;
+  assign clk_n         = ~core_clk;
   assign sample_enable = state[0] || state[1];
 
   sg13g2_lgcp_1 sample_clock_gate (
@@ -148,8 +201,13 @@ module sar_logic (
   );
 
   always_ff @(posedge sample_clk or negedge reset_n) begin
-    if (!reset_n) smp <= 1'b0;
-    else smp <= state[0];
+    if (!reset_n) begin
+      smp0 <= 1'b0;
+      smp1 <= 1'b0;
+    end else begin
+      smp0 <= state[0] && !channel;
+      smp1 <= state[0] && channel;
+    end
   end
 
   // binary steps 256 ... 2: weight k owns lines 2k+1 (a half) and 2k (b half) of either side. Only
@@ -160,15 +218,27 @@ module sar_logic (
   // The gates are an instance array and the registers sit outside the generate block, because
   // Icarus takes a dot in a netlist name for hierarchy when it reads the flow's delays. Each slice
   // drives its own bits on its own clock, which split_var lets Verilator order bit by bit.
+  // The pair gates hang on one gate open over the binary decisions and past eoc, so that they idle
+  // in nine cycles of 14, and the root gate keeps to eight sinks.
+  logic       slice_enable;
+  logic       slice_clk;
   logic [4:1] pair_enable;
   logic [4:1] pair_clk;
   logic [8:1] decide;
   logic [8:1] half_p /*verilator split_var*/;
   logic [8:1] half_n /*verilator split_var*/;
 
+  assign slice_enable = (|state[9:2]) || past_eoc;
+
+  sg13g2_lgcp_1 slice_clock_gate (
+      .GCLK(slice_clk),
+      .CLK (core_clk),
+      .GATE(slice_enable)
+  );
+
   sg13g2_lgcp_1 pair_clock_gate[4:1] (
       .GCLK(pair_clk),
-      .CLK (clk),
+      .CLK (slice_clk),
       .GATE(pair_enable)
   );
 
@@ -209,7 +279,7 @@ module sar_logic (
 
   sg13g2_lgcp_1 low_clock_gate (
       .GCLK(low_clk),
-      .CLK (clk),
+      .CLK (core_clk),
       .GATE(low_enable)
   );
 
@@ -285,7 +355,7 @@ module sar_logic (
 
   sg13g2_lgcp_1 test_clock_gate (
       .GCLK(test_clk),
-      .CLK (clk),
+      .CLK (core_clk),
       .GATE(test_enable)
   );
 

@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases"
 NETLIST = CASES / "recovery_netlist.v"
 OUTPUT = CASES / "recovery_output.txt"
 TABLE = [recovery.Case("reset", 5, release_ps=4405), recovery.Case("reset", 9, release_ps=550),
-         recovery.Case("upset", 2, flop=0), recovery.Case("upset", 11, flop=1)]
+         recovery.Case("upset", 2, flop=0), recovery.Case("upset", 11, flop=1),
+         recovery.Case("powerdown", 6, release_ps=12000, wake_ps=450), recovery.Case("channel", 3, release_ps=9000)]
 
 
 def test_flops_found_with_their_pins():
@@ -82,9 +83,11 @@ def test_ideal_code_steps_at_zero():
 def test_inputs_sit_inside_a_code():
     values = recovery.inputs(7, 300)
     assert values == recovery.inputs(7, 300)
-    for value, code in values:
+    for value, code, opposite in values:
         assert 0.25 <= value - (code - 512) <= 0.75
-    codes = [code for _, code in values]
+        assert opposite == recovery.ideal_code(-value)
+        assert abs(opposite - code) >= 2
+    codes = [code for _, code, _ in values]
     assert all(abs(b - a) >= 2 for a, b in zip(codes, codes[1:] + codes[:1]))
 
 
@@ -96,6 +99,15 @@ def test_table_holds_the_releases_and_one_upset_a_flop():
     assert max(case.release_ps for case in resets) < 2 * recovery.HALF_PS
     assert sorted(case.flop for case in table if case.kind == "upset") == list(range(5))
     assert all(0 <= case.cycle < recovery.CYCLES for case in table)
+    powerdowns = [case for case in table if case.kind == "powerdown"]
+    assert len(powerdowns) >= 20
+    assert {case.cycle for case in powerdowns} == set(range(recovery.CYCLES))
+    assert all(0 < case.release_ps < 2 * recovery.HALF_PS and 0 < case.wake_ps < 2 * recovery.HALF_PS
+               for case in powerdowns)
+    assert sum(case.wake_ps < recovery.NEAR_EDGE_PS for case in powerdowns) == 4
+    channels = [case for case in table if case.kind == "channel"]
+    assert {case.cycle for case in channels} == set(range(recovery.CYCLES))
+    assert table[-1].line() == f"upset {table[-1].cycle} 4 0 1 -1"
 
 
 def test_bench_output_gives_the_figures():
@@ -108,9 +120,14 @@ def test_bench_output_gives_the_figures():
         "recovery_flops_upset": 2,
         "recovery_upsets_at_edges": 1,
         "recovery_upsets_by_pulse": 1,
-        "recovery_conversions_checked": 12,
+        "recovery_conversions_checked": 18,
         "recovery_first_edge_earliest": 3,
         "recovery_first_edge_latest": 4,
+        "recovery_powerdowns": 1,
+        "recovery_powerdowns_near_edge": 1,
+        "recovery_wake_edge_earliest": 1,
+        "recovery_wake_edge_latest": 1,
+        "recovery_channel_changes": 1,
     }
     assert wrong == [(1, 2, "code 17 where 18 is right, 13 cmp_clk pulses")]
     assert not_upset == []
@@ -126,12 +143,14 @@ def test_flop_left_alone_is_named():
 @pytest.mark.parametrize("old, new", [
     ("first 1 4", "first 1 four"),
     ("wrong = 1\n", ""),
-    ("conversions = 12", "conversions = 11"),
+    ("conversions = 18", "conversions = 17"),
     ("checked 3 3\n", ""),
     ("checked 2 3", "checked 2 2"),
     ("upset 2 edge", "upset 2 sideways"),
     ("flops = 2", "flops = 3"),
     ("first 0 3", "upset 0 edge"),
+    ("first 4 1\n", ""),
+    ("checked 5 3\n", ""),
 ])
 def test_garbled_output_is_refused(old, new):
     text = OUTPUT.read_text()

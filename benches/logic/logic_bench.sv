@@ -13,7 +13,11 @@ module logic_bench;
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        tst_en = 1'b0;
+  logic        ch = 1'b0;
+  logic        pd = 1'b0;
   logic        cmp;
+  logic        smp0;
+  logic        smp1;
   logic        smp;
   logic        hold;
   logic        cmp_clk;
@@ -28,8 +32,11 @@ module logic_bench;
       .clk    (clk),
       .rst_n  (rst_n),
       .tst_en (tst_en),
+      .ch     (ch),
+      .pd     (pd),
       .cmp    (cmp),
-      .smp    (smp),
+      .smp0   (smp0),
+      .smp1   (smp1),
       .hold   (hold),
       .cmp_clk(cmp_clk),
       .dac_p  (dac_p),
@@ -38,6 +45,8 @@ module logic_bench;
       .eoc    (eoc),
       .tst_out(tst_out)
   );
+
+  assign smp = smp0 | smp1;
 
   adc_model analog (
       .vin    (vin),
@@ -51,45 +60,11 @@ module logic_bench;
   always #(Period / 2.0) clk = ~clk;
 
   // results
-  int failures = 0;
-  int checks = 0;
   int converted = 0;
   int corrections = 0;
   int binary_wrong = 0;
 
-  task automatic fail(input string message);
-    failures++;
-    if (failures <= Reported) $display("FAIL at %0t: %s", $realtime, message);
-  endtask
-
-  task automatic expect_true(input bit condition, input string message);
-    checks++;
-    if (!condition) fail(message);
-  endtask
-
-  function automatic int clamp_code(input real value);
-    int result;
-    result = $rtoi(value);
-    if (real'(result) < value) result++;
-    if (result < 0) result = 0;
-    if (result > 1023) result = 1023;
-    return result;
-  endfunction
-
-  // the corrected code steps from 511 to 512 at 0 LSB, the binary code one LSB higher
-  function automatic int ideal_code(input real value);
-    return clamp_code(value + 511.0);
-  endfunction
-
-  function automatic int ideal_binary(input real value);
-    return clamp_code(value + 510.0);
-  endfunction
-
-  function automatic int corrected(input logic [11:0] frame);
-    int sum;
-    sum = int'(frame[11:2]) + int'(frame[1]) + int'(frame[0]);
-    return (sum > 1023) ? 1023 : sum;
-  endfunction
+  `include "bench_checks.svh"
 
   // inputs in LSB, one a conversion, and the conversions in which tst_en toggles
   real   inputs  [MostConversions];
@@ -127,7 +102,7 @@ module logic_bench;
     if ($value$plusargs("trace=%s", trace_name)) begin
       trace = $fopen(trace_name, "w");
       if (trace == 0) $fatal(1, "logic_bench: cannot write %s", trace_name);
-      $fdisplay(trace, "# kind time_ps value: i clk rst_n tst_en cmp, o the outputs, w the window");
+      $fdisplay(trace, "# kind time_ps value: i clk rst_n tst_en ch pd cmp, o the outputs, w the window");
     end
   end
 
@@ -138,8 +113,8 @@ module logic_bench;
     return longint'(at * 1000.0 + 0.5);
   endfunction
 
-  always @(clk or rst_n or tst_en or cmp)
-    if (trace != 0) $fdisplay(trace, "i %0d %b%b%b%b", picoseconds($realtime), clk, rst_n, tst_en, cmp);
+  always @(clk or rst_n or tst_en or ch or pd or cmp)
+    if (trace != 0) $fdisplay(trace, "i %0d %b%b%b%b%b%b", picoseconds($realtime), clk, rst_n, tst_en, ch, pd, cmp);
 
   // With no unknown value in Verilator, the synchroniser starts at 0 and the reset edge at time zero
   // does not reach the other registers; they take their reset values at the clock edges of the reset
@@ -152,7 +127,7 @@ module logic_bench;
     #(Period / 2.0 - 1.0);
     if (trace != 0 && rising >= 2)
       $fdisplay(trace, "o %0d %b", picoseconds($realtime),
-                {smp, hold, cmp_clk, dac_p, dac_n, code, eoc, tst_out});
+                {smp0, smp1, hold, cmp_clk, dac_p, dac_n, code, eoc, tst_out});
   end
 
   int eocs = 0;
@@ -252,7 +227,7 @@ module logic_bench;
     #1;
     if (rst_n) released++;
     if (rst_n && released <= 2) begin
-      expect_true(dac_p === SampleP && dac_n === SampleN && {smp, hold, cmp_clk, code, eoc, tst_out} === '0,
+      expect_true(dac_p === SampleP && dac_n === SampleN && {smp0, smp1, hold, cmp_clk, code, eoc, tst_out} === '0,
                   $sformatf("outputs not at their reset values at edge %0d after the release", released));
     end else if (rst_n) begin
       edges++;
@@ -260,7 +235,8 @@ module logic_bench;
       expect_true(eoc === (cycle == 0 && edges > 1), $sformatf("eoc %b in cycle %0d", eoc, cycle));
       expect_true(code === last_code || eoc, "code changed outside eoc");
       expect_true(hold === (cycle >= 2), $sformatf("hold %b in cycle %0d", hold, cycle));
-      expect_true(smp === (cycle == 1), $sformatf("smp %b in the high half of cycle %0d", smp, cycle));
+      expect_true(smp0 === (cycle == 1) && smp1 === 1'b0,
+                  $sformatf("smp0 %b smp1 %b in the high half of cycle %0d", smp0, smp1, cycle));
       expect_true(cmp_clk === 1'b0, "cmp_clk high in a high half");
       if (cycle <= 1)
         expect_true(dac_p === SampleP && dac_n === SampleN, $sformatf("dac not reset in cycle %0d", cycle));
@@ -305,7 +281,8 @@ module logic_bench;
   always @(negedge clk) begin
     #1;
     if (rst_n && cycle >= 0) begin
-      expect_true(smp === (cycle == 0), $sformatf("smp %b in the low half of cycle %0d", smp, cycle));
+      expect_true(smp0 === (cycle == 0) && smp1 === 1'b0,
+                  $sformatf("smp0 %b smp1 %b in the low half of cycle %0d", smp0, smp1, cycle));
       expect_true(cmp_clk === (cycle >= 2), $sformatf("cmp_clk %b in the low half of cycle %0d", cmp_clk, cycle));
     end
   end
@@ -321,7 +298,7 @@ module logic_bench;
     // an edge at time zero; the Icarus reset test judges the unknown values, which Verilator has not
     rst_n = 1'b0;
     #990;
-    expect_true(dac_p === SampleP && dac_n === SampleN && {smp, hold, cmp_clk, code, eoc, tst_out} === '0,
+    expect_true(dac_p === SampleP && dac_n === SampleN && {smp0, smp1, hold, cmp_clk, code, eoc, tst_out} === '0,
                 "outputs not at their reset values");
     fork
       begin
@@ -339,7 +316,7 @@ module logic_bench;
     @(negedge clk) #50;
     rst_n = 1'b0;
     #1;
-    expect_true(dac_p === SampleP && dac_n === SampleN && {smp, hold, cmp_clk, code, eoc, tst_out} === '0,
+    expect_true(dac_p === SampleP && dac_n === SampleN && {smp0, smp1, hold, cmp_clk, code, eoc, tst_out} === '0,
                 "outputs not at their reset values after a reset mid-conversion");
     #(3 * Period) rst_n = 1'b1;
     @(posedge eoc) #2;

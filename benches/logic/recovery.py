@@ -27,6 +27,14 @@ SPREAD_RELEASES = [round((step + 0.37) * 2 * HALF_PS / 30) for step in range(30)
 NEAR_RELEASES = list(range(50, 1000, 100))
 NEAR_EDGE_PS = 1000
 
+# power-down: pd raised in each cycle of a conversion at instants spread over the period, and
+# lowered while parked at other spread instants and inside the last nanosecond before an edge
+POWERDOWN_RISES = [round((step + 0.37) * 2 * HALF_PS / 24) for step in range(24)]
+POWERDOWN_FALLS = [round((step + 0.61) * 2 * HALF_PS / 20) for step in range(20)] + [150, 450, 750, 950]
+
+# ch toggled in each cycle of a conversion
+CHANNEL_CHANGES = [round((step + 0.53) * 2 * HALF_PS / 14) for step in range(14)]
+
 FLOP_CELL = re.compile(r"sg13g2_df\w*")
 INSTANCE = re.compile(r"^[ \t]*(sg13g2_\w+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*?)\)\s*;", re.M | re.S)
 PIN = re.compile(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)")
@@ -55,9 +63,10 @@ class Case:
     flop: int = -1
     release_ps: int = 0
     tst_en: int = 1
+    wake_ps: int = -1
 
     def line(self):
-        return f"{self.kind} {self.cycle} {self.flop} {self.release_ps} {self.tst_en}"
+        return f"{self.kind} {self.cycle} {self.flop} {self.release_ps} {self.tst_en} {self.wake_ps}"
 
 
 def module_text(text):
@@ -174,7 +183,8 @@ def ideal_code(value):
 
 def inputs(seed, count):
     """Inputs in LSB, each a quarter LSB or more from a code transition, with neighbouring codes at
-    least 2 apart so that a stale sample cannot pass."""
+    least 2 apart so that a stale sample cannot pass, and the codes of the input on channel 0 and of
+    its opposite on channel 1, which differ by 2 or more for the same reason."""
     generator = random.Random(seed)
     values = []
     while len(values) < count:
@@ -182,17 +192,23 @@ def inputs(seed, count):
         neighbours = values[-1:] + (values[:1] if len(values) == count - 1 else [])
         if any(abs(ideal_code(value) - ideal_code(other)) < 2 for other in neighbours):
             continue
+        if abs(ideal_code(value) - ideal_code(-value)) < 2:
+            continue
         values.append(value)
-    return [(value, ideal_code(value)) for value in values]
+    return [(value, ideal_code(value), ideal_code(-value)) for value in values]
 
 
 def cases(flop_count, seed):
-    """The disturbance table: the reset releases, then one upset of each flop, each in a cycle drawn
-    from the seed."""
+    """The disturbance table: the reset releases, the power-downs, the channel changes, then one upset
+    of each flop, each in a cycle drawn from the seed."""
     generator = random.Random(seed)
     table = []
     for index, release in enumerate(SPREAD_RELEASES + NEAR_RELEASES):
         table.append(Case("reset", generator.randrange(1, CYCLES), release_ps=release, tst_en=index % 2))
+    for index, (rise, fall) in enumerate(zip(POWERDOWN_RISES, POWERDOWN_FALLS)):
+        table.append(Case("powerdown", index % CYCLES, release_ps=rise, tst_en=index % 2, wake_ps=fall))
+    for index, change in enumerate(CHANNEL_CHANGES):
+        table.append(Case("channel", index, release_ps=change, tst_en=(index + 1) % 2))
     for flop in range(flop_count):
         table.append(Case("upset", generator.randrange(CYCLES), flop=flop))
     return table
@@ -223,8 +239,8 @@ def read_output(text, table, flop_count):
         if index >= len(table):
             raise RecoveryError(f"the bench names case {index} of {len(table)}")
         case = table[index]
-        expected = {"first": "reset", "upset": "upset"}.get(kind)
-        if expected and case.kind != expected:
+        expected = {"first": ("reset", "powerdown"), "upset": ("upset",)}.get(kind)
+        if expected and case.kind not in expected:
             raise RecoveryError(f"the bench printed '{kind}' for case {index}, a {case.kind}")
         if kind == "wrong":
             if not value.isdigit() or not rest:
@@ -251,8 +267,10 @@ def read_output(text, table, flop_count):
     if totals["cases"] != len(table):
         raise RecoveryError(f"the bench ran {totals['cases']} of {len(table)} cases")
     resets = [index for index, case in enumerate(table) if case.kind == "reset"]
+    powerdowns = [index for index, case in enumerate(table) if case.kind == "powerdown"]
     upsets = [index for index, case in enumerate(table) if case.kind == "upset"]
-    if sorted(first) != resets or sorted(routes) != upsets or sorted(checked) != list(range(len(table))):
+    if (sorted(first) != sorted(resets + powerdowns) or sorted(routes) != upsets
+            or sorted(checked) != list(range(len(table)))):
         raise RecoveryError("the bench did not report every case")
     if sum(checked.values()) != totals["conversions"] or len(wrong) != totals["wrong"]:
         raise RecoveryError("the bench's totals do not match its lines")
@@ -260,7 +278,8 @@ def read_output(text, table, flop_count):
     if short:
         raise RecoveryError(f"cases {short} checked other than {CHECKED} conversions")
 
-    edges = [edge for edge in first.values() if edge > 0]
+    edges = [first[index] for index in resets if first[index] > 0]
+    wakes = [first[index] for index in powerdowns if first[index] > 0]
     figures = {
         "recovery_wrong_conversions": totals["wrong"],
         "recovery_release_instants": len(resets),
@@ -272,6 +291,11 @@ def read_output(text, table, flop_count):
         "recovery_conversions_checked": totals["conversions"],
         "recovery_first_edge_earliest": min(edges) if edges else 0,
         "recovery_first_edge_latest": max(edges) if edges else 0,
+        "recovery_powerdowns": len(powerdowns),
+        "recovery_powerdowns_near_edge": sum(table[index].wake_ps < NEAR_EDGE_PS for index in powerdowns),
+        "recovery_wake_edge_earliest": min(wakes) if wakes else 0,
+        "recovery_wake_edge_latest": max(wakes) if wakes else 0,
+        "recovery_channel_changes": sum(case.kind == "channel" for case in table),
     }
     not_upset = [index for index in upsets if routes[index] == "none"]
     return figures, wrong, not_upset
@@ -280,6 +304,12 @@ def read_output(text, table, flop_count):
 def describe(case, flops):
     if case.kind == "reset":
         return f"release {case.release_ps / 1000:.2f} ns before a rising edge, tst_en {case.tst_en}"
+    if case.kind == "powerdown":
+        return (f"pd raised {case.release_ps / 1000:.2f} ns before the edge that leaves cycle "
+                f"{(case.cycle + 1) % CYCLES}, "
+                f"lowered {case.wake_ps / 1000:.2f} ns before a rising edge, tst_en {case.tst_en}")
+    if case.kind == "channel":
+        return f"ch changed {case.release_ps / 1000:.2f} ns before the edge that leaves cycle {(case.cycle + 1) % CYCLES}"
     return f"upset of {flops[case.flop].name} from cycle {case.cycle}"
 
 
@@ -311,7 +341,7 @@ def run_recovery(folder, netlist, sdf, report=print):
     table = cases(len(flops), SEED)
     (folder / "recovery_cases.txt").write_text("".join(case.line() + "\n" for case in table))
     (folder / "recovery_inputs.txt").write_text(
-        "".join(f"{value:.6f} {code}\n" for value, code in inputs(SEED, INPUTS)))
+        "".join(f"{value:.6f} {code} {code1}\n" for value, code, code1 in inputs(SEED, INPUTS)))
 
     vvp = folder / "recovery.vvp"
     vvp.unlink(missing_ok=True)

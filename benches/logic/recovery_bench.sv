@@ -19,8 +19,12 @@ module recovery_bench;
   logic        clk = 1'b0;
   logic        rst_n;
   logic        tst_en = 1'b0;
+  logic        ch = 1'b0;
+  logic        pd = 1'b0;
   logic        cmp = 1'b0;
-  logic        smp;
+  logic        smp0;
+  logic        smp1;
+  wire         smp = smp0 | smp1;
   logic        hold;
   logic        cmp_clk;
   logic [17:0] dac_p;
@@ -33,8 +37,11 @@ module recovery_bench;
       .clk    (clk),
       .rst_n  (rst_n),
       .tst_en (tst_en),
+      .ch     (ch),
+      .pd     (pd),
       .cmp    (cmp),
-      .smp    (smp),
+      .smp0   (smp0),
+      .smp1   (smp1),
       .hold   (hold),
       .cmp_clk(cmp_clk),
       .dac_p  (dac_p),
@@ -76,9 +83,11 @@ module recovery_bench;
     return (sum > 1023) ? 1023 : sum;
   endfunction
 
-  // inputs in LSB with their right codes, and the disturbance table
+  // inputs in LSB with their right codes on channel 0 and on channel 1, which carries the opposite
+  // input, and the disturbance table
   real    input_value [MostInputs];
   int     input_code  [MostInputs];
+  int     input_code1 [MostInputs];
   int     input_count = 0;
   int     next_input = 0;
   string  case_kind   [MostCases];
@@ -86,6 +95,7 @@ module recovery_bench;
   int     case_flop   [MostCases];
   longint case_release[MostCases];
   int     case_tst_en [MostCases];
+  longint case_wake   [MostCases];
   int     case_count = 0;
   int     checked_per_case;
 
@@ -109,8 +119,10 @@ module recovery_bench;
     return value;
   endfunction
 
+  always @(negedge smp0) held = applied;
+  always @(negedge smp1) held = -applied;
+
   always @(negedge smp) begin
-    held = applied;
     sampled_p = dac_p;
     sampled_n = dac_n;
   end
@@ -155,9 +167,10 @@ module recovery_bench;
     return {list, ", ", item};
   endfunction
 
+  // the channel of a judged conversion is the one that ch has held since the disturbance
   task take_input();
     applied  = input_value[next_input % input_count];
-    expected = input_code[next_input % input_count];
+    expected = ch ? input_code1[next_input % input_count] : input_code[next_input % input_count];
     next_input++;
   endtask
 
@@ -240,6 +253,9 @@ module recovery_bench;
   always @(smp or dac_p or dac_n)
     if (open && smp !== 1'b0 && (dac_p !== SampleP || dac_n !== SampleN)) plates_off = 1'b1;
 
+  always @(smp0 or smp1)
+    if (open && smp0 !== 1'b0 && smp1 !== 1'b0) faults = joined(faults, "smp0 and smp1 high together");
+
   // outputs are read a quarter period after each rising edge that was not in reset
   int   rises = 0;
   bit   edge_in_reset;
@@ -311,6 +327,24 @@ module recovery_bench;
     start(1'b1, owner);
   endtask
 
+  // pd rises at an instant before the rising edge that leaves the next cycle and stays high until
+  // the logic has parked; the channel changes while parked, and pd falls at another instant before
+  // a rising edge
+  task power_down(input longint rise_ps, input longint fall_ps, input int owner);
+    wait_until(next_rising_edge() + 2 * HalfPs - rise_ps);
+    pd = 1'b1;
+    repeat (2 * Cycles + 4) @(sampled);
+    ch = !ch;
+    repeat (6) @(sampled);
+    wait_until(next_rising_edge() + 2 * HalfPs - fall_ps);
+    pd = 1'b0;
+    pending = 1'b0;
+
+    // an edge just before the fall is read a quarter period after it, and must not be counted
+    if ((now_ps() - HalfPs) % (2 * HalfPs) < HalfPs / 2) @(sampled);
+    start(1'b1, owner);
+  endtask
+
   task wait_for_cycle(input int target);
     int waited;
     waited = 0;
@@ -330,6 +364,7 @@ module recovery_bench;
     int     found;
     real    value;
     int     right;
+    int     right1;
     int     waited;
 
     if (!$value$plusargs("cases=%s", cases_name)) $fatal(1, "recovery_bench: no +cases");
@@ -341,10 +376,11 @@ module recovery_bench;
     file = $fopen(inputs_name, "r");
     if (file == 0) $fatal(1, "recovery_bench: cannot read %s", inputs_name);
     while (input_count < MostInputs) begin
-      found = $fscanf(file, "%f %d\n", value, right);
-      if (found != 2) break;
+      found = $fscanf(file, "%f %d %d\n", value, right, right1);
+      if (found != 3) break;
       input_value[input_count] = value;
       input_code[input_count]  = right;
+      input_code1[input_count] = right1;
       input_count++;
     end
     if (!$feof(file)) $fatal(1, "recovery_bench: %s has an unreadable line after %0d inputs", inputs_name, input_count);
@@ -354,10 +390,11 @@ module recovery_bench;
     file = $fopen(cases_name, "r");
     if (file == 0) $fatal(1, "recovery_bench: cannot read %s", cases_name);
     while (case_count < MostCases) begin
-      found = $fscanf(file, "%s %d %d %d %d\n", kind, case_cycle[case_count], case_flop[case_count],
-                      case_release[case_count], case_tst_en[case_count]);
-      if (found != 5) break;
-      if (kind != "reset" && kind != "upset") $fatal(1, "recovery_bench: unknown disturbance %s", kind);
+      found = $fscanf(file, "%s %d %d %d %d %d\n", kind, case_cycle[case_count], case_flop[case_count],
+                      case_release[case_count], case_tst_en[case_count], case_wake[case_count]);
+      if (found != 6) break;
+      if (kind != "reset" && kind != "upset" && kind != "powerdown" && kind != "channel")
+        $fatal(1, "recovery_bench: unknown disturbance %s", kind);
       if (kind == "upset" && (case_flop[case_count] < 0 || case_flop[case_count] >= Flops))
         $fatal(1, "recovery_bench: case %0d names flop %0d of %0d", case_count, case_flop[case_count], Flops);
       case_kind[case_count] = kind;
@@ -393,7 +430,11 @@ module recovery_bench;
       wait_for_cycle(0);
       wait_for_cycle(case_cycle[index]);
       if (case_kind[index] == "reset") reset_release(case_release[index], index);
-      else upset(case_flop[index]);
+      else if (case_kind[index] == "powerdown") power_down(case_release[index], case_wake[index], index);
+      else if (case_kind[index] == "channel") begin
+        wait_until(next_rising_edge() + 2 * HalfPs - case_release[index]);
+        ch = !ch;
+      end else upset(case_flop[index]);
       disturbed_until = $realtime;
       counting = 1'b1;
 

@@ -2,14 +2,17 @@
 
 module replay_bench;
 
-  localparam int Outputs = 51;
+  localparam int Outputs = 52;
   localparam int Reported = 10;
 
   logic        clk;
   logic        rst_n;
   logic        tst_en;
+  logic        ch;
+  logic        pd;
   logic        cmp;
-  logic        smp;
+  logic        smp0;
+  logic        smp1;
   logic        hold;
   logic        cmp_clk;
   logic [17:0] dac_p;
@@ -22,8 +25,11 @@ module replay_bench;
       .clk    (clk),
       .rst_n  (rst_n),
       .tst_en (tst_en),
+      .ch     (ch),
+      .pd     (pd),
       .cmp    (cmp),
-      .smp    (smp),
+      .smp0   (smp0),
+      .smp1   (smp1),
       .hold   (hold),
       .cmp_clk(cmp_clk),
       .dac_p  (dac_p),
@@ -58,7 +64,7 @@ module replay_bench;
     if (trace == 0) $fatal(1, "replay_bench: cannot read %s", trace_name);
 
     // from unknown to low at time zero, so that the reset is an edge in every simulator
-    {clk, rst_n, tst_en, cmp} = 4'b0000;
+    {clk, rst_n, tst_en, ch, pd, cmp} = 6'b000000;
 
     now = 0;
     samples = 0;
@@ -77,9 +83,9 @@ module replay_bench;
       now = at;
 
       if (kind == "i") begin
-        {clk, rst_n, tst_en, cmp} = value[3:0];
+        {clk, rst_n, tst_en, ch, pd, cmp} = value[5:0];
       end else if (kind == "o") begin
-        outputs = {smp, hold, cmp_clk, dac_p, dac_n, code, eoc, tst_out};
+        outputs = {smp0, smp1, hold, cmp_clk, dac_p, dac_n, code, eoc, tst_out};
         samples++;
         if (outputs !== value) begin
           mismatches++;

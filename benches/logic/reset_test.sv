@@ -3,13 +3,16 @@
 module reset_test;
 
   localparam real Period = 1000.0 / 2.8;
-  localparam int  Outputs = 51;
+  localparam int  Outputs = 52;
 
   logic        clk = 1'b0;
   logic        rst_n;
   logic        tst_en = 1'b1;
+  logic        ch = 1'b0;
+  logic        pd = 1'b0;
   logic        cmp = 1'b0;
-  logic        smp;
+  logic        smp0;
+  logic        smp1;
   logic        hold;
   logic        cmp_clk;
   logic [17:0] dac_p;
@@ -35,7 +38,7 @@ module reset_test;
   task automatic look(input string when);
     logic [Outputs-1:0] outputs;
     int found;
-    outputs = {smp, hold, cmp_clk, dac_p, dac_n, code, eoc, tst_out};
+    outputs = {smp0, smp1, hold, cmp_clk, dac_p, dac_n, code, eoc, tst_out};
     found = 0;
     for (int i = 0; i < Outputs; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) found++;
@@ -73,6 +76,19 @@ module reset_test;
     rst_n = 1'b1;
     #1 look("right after the second release");
     look_each_edge(2, "after the second release");
+
+    // a reset pulse while parked in power-down, on channel 1
+    ch = 1'b1;
+    pd = 1'b1;
+    look_each_edge(2, "parking");
+    rst_n = 1'b0;
+    #1 look("in a reset while parked");
+    repeat (4) #(Period / 4.0) look("in a reset while parked");
+    rst_n = 1'b1;
+    #1 look("right after a release while parked");
+    look_each_edge(2, "after a release while parked");
+    pd = 1'b0;
+    look_each_edge(2, "after the wake-up");
 
     $display("%0d looks at %0d outputs", looks, Outputs);
     $display("reset_unknown_outputs = %0d", unknown);

@@ -1,6 +1,7 @@
-"""Logic bench: sar_logic in closed loop with the real-number model (Verilator), its reset test
-(Icarus), and replays in Icarus of runs with tst_en low and high, all built from the sources in
-the run folder."""
+"""Logic bench: sar_logic in closed loop with the real-number model (Verilator) in continuous
+conversions and in the two modes (channel changes, power-down and resets at scripted and drawn
+instants), its reset test (Icarus), and replays in Icarus of runs with tst_en low and high and of
+a power-down, all built from the sources in the run folder."""
 
 import argparse
 import os
@@ -38,8 +39,10 @@ TOGGLE_CHANCE = 0.35
 
 SETTINGS = ["seed", "conversions", "margin_lsb", "focus_step_lsb", "least_binary_errors"]
 SETTING = re.compile(r"^([a-z_0-9]+) = (\S+)$")
-FIGURE = re.compile(r"^([a-z_]+) = (-?\d+)$")
+FIGURE = re.compile(r"^([a-z_0-9]+) = (-?\d+)$")
 BENCH_FIGURES = ["failures", "checks", "conversions", "corrections_made", "binary_wrong"]
+MODES_FIGURES = ["failures", "checks", "conversions", "channel1_conversions", "parks", "parks_at_eoc", "wakeups",
+                 "wake_conversions", "frames_across", "frames_across_512", "resets_parked", "cut_conversions"]
 
 
 class BenchError(RuntimeError):
@@ -57,25 +60,30 @@ def run(arguments, log, cwd):
 
 def build(folder):
     binary = folder / "logic_bench"
+    modes = folder / "modes_bench"
     vvp = folder / "reset_test.vvp"
     replay = folder / "replay.vvp"
     shutil.rmtree(folder / "verilator", ignore_errors=True)
-    for old in (binary, vvp, replay):
+    shutil.rmtree(folder / "verilator_modes", ignore_errors=True)
+    for old in (binary, modes, vvp, replay):
         old.unlink(missing_ok=True)
 
     # the design alone, with every warning; the waivers above are for the benches
     run(["verilator", "--lint-only", "-Wall", "--top-module", "sar_logic", *DESIGN], folder / "lint.log", folder)
-    run(["verilator", "--binary", "--timing", "-O2", "-j", "2", *VERILATOR_LINT,
+    run(["verilator", "--binary", "--timing", "-O2", "-j", "2", *VERILATOR_LINT, f"-I{HERE}",
          "--top-module", "logic_bench", "-Mdir", folder / "verilator", "-o", "../logic_bench",
          HERE / "logic_bench.sv", MODEL, *DESIGN], folder / "verilator.log", folder)
+    run(["verilator", "--binary", "--timing", "-O2", "-j", "2", *VERILATOR_LINT, f"-I{HERE}",
+         "--top-module", "modes_bench", "-Mdir", folder / "verilator_modes", "-o", "../modes_bench",
+         HERE / "modes_bench.sv", MODEL, *DESIGN], folder / "verilator_modes.log", folder)
     run(["iverilog", "-g2012", "-o", vvp, "-s", "reset_test", HERE / "reset_test.sv", *DESIGN],
         folder / "iverilog.log", folder)
     run(["iverilog", "-g2012", "-o", replay, "-s", "replay_bench", HERE / "replay_bench.sv", *DESIGN],
         folder / "iverilog_replay.log", folder)
-    for made in (binary, vvp, replay):
+    for made in (binary, modes, vvp, replay):
         if not made.is_file():
             raise BenchError(f"the build made no {made}")
-    return binary, vvp, replay
+    return binary, modes, vvp, replay
 
 
 def read_settings(path):
@@ -173,6 +181,34 @@ def convert(binary, folder, case, trace=None, test=False):
     return figures
 
 
+def convert_modes(binary, folder, case, trace):
+    """The two modes around the model with the case's parameters; writes the trace of a power-down."""
+    parameters = read_parameters(case)
+    settings = read_settings(case)
+    trace.unlink(missing_ok=True)
+    arguments = [binary, f"+margin_lsb={settings['margin_lsb']}", f"+seed={int(settings['seed'])}", f"+trace={trace}"]
+    arguments += [f"+{key}={value:.12g}" for key, value in parameters.items()]
+    output = run(arguments, folder / "modes.log", folder)
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match[1] in MODES_FIGURES:
+            figures[match[1]] = int(match[2])
+        elif line.startswith("FAIL"):
+            print(f"modes: {line}")
+    missing = [figure for figure in MODES_FIGURES if figure not in figures]
+    if missing:
+        raise BenchError(f"modes: the bench printed no {', '.join(missing)}")
+    print(f"modes, a test condition and not a circuit figure: {figures['conversions']} conversions "
+          f"({figures['channel1_conversions']} of channel 1), {figures['parks']} power-downs "
+          f"({figures['parks_at_eoc']} entered at an eoc), {figures['wakeups']} wake-ups, "
+          f"{figures['wake_conversions']} first conversions after a wake-up, {figures['frames_across']} frames "
+          f"across a power-down ({figures['frames_across_512']} of code 512), {figures['resets_parked']} resets "
+          f"while parked, {figures['cut_conversions']} conversions cut, "
+          f"{figures['failures']} failed of {figures['checks']} checks")
+    return figures
+
+
 def reset_test(vvp, folder):
     output = run(["vvp", "-n", vvp], folder / "reset_test.log", folder)
     for line in output.splitlines():
@@ -205,6 +241,8 @@ def main():
                         help=f"write the trace of the {TRACE_CASE} inputs with tst_en low to this file")
     parser.add_argument("--test-trace", type=pathlib.Path,
                         help=f"write the trace of the {TRACE_CASE} inputs with tst_en high to this file")
+    parser.add_argument("--powerdown-trace", type=pathlib.Path,
+                        help="write the trace of the modes bench up to the end of a stretch of its first power-down")
     options = parser.parse_args()
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -215,7 +253,7 @@ def main():
     if not trace_cases:
         raise BenchError(f"tests/cases holds no {TRACE_CASE}.txt for the trace")
 
-    binary, vvp, replay_vvp = build(folder)
+    binary, modes_binary, vvp, replay_vvp = build(folder)
 
     total = {}
     for case in CASES:
@@ -230,7 +268,14 @@ def main():
             total[name] = total.get(name, 0) + value
         mismatches += replay(replay_vvp, folder, trace)
         print(f"trace in {trace}")
-    total["failures"] += mismatches
+    powerdown_trace = (options.powerdown_trace or folder / "powerdown_trace.txt").resolve()
+    powerdown_trace.parent.mkdir(parents=True, exist_ok=True)
+    modes = convert_modes(modes_binary, folder, trace_cases[0], powerdown_trace)
+    modes_mismatches = replay(replay_vvp, folder, powerdown_trace)
+    print(f"trace in {powerdown_trace}")
+    mismatches += modes_mismatches
+    total["failures"] += mismatches + modes["failures"]
+    total["checks"] += modes["checks"]
 
     unknown = reset_test(vvp, folder)
 
@@ -238,6 +283,9 @@ def main():
         print(f"{name} = {total[name]}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"replay_mismatches = {mismatches}")
+    print(f"modes_failures = {modes['failures']}")
+    for name in ("channel1_conversions", "parks", "wakeups", "wake_conversions", "frames_across_512", "resets_parked"):
+        print(f"modes_{name} = {modes[name]}")
     for name in ("conversions", "frames", "checks", "corrections_made"):
         print(f"{name} = {total[name]}")
 

@@ -1,10 +1,11 @@
 # nicmonsar
 
 nicmonsar is a 10-bit, 200 kS/s, microwatt SAR ADC for the diagnostics monitor of an optical
-transceiver. It is built on IHP SG13G2 with the 1.2 V MOS devices and cap_cmim capacitors. The
-input is differential, 1.6 Vpp full scale around 0.6 V, and the reference is 0.8 V. A conversion
-takes 14 cycles of a 2.8 MHz clock: two to sample, ten binary decisions and two correction
-decisions.
+transceiver. It is built on IHP SG13G2 with the 1.2 V MOS devices and cap_cmim capacitors. It has
+two differential input channels, each 1.6 Vpp full scale around 0.6 V, and the reference is
+0.8 V. A conversion takes 14 cycles of a 2.8 MHz clock: two to sample, ten binary decisions and
+two correction decisions. Between conversions the converter can be powered down, and it wakes up
+on the next clock edge.
 
 The converter corrects its own decision errors by addition only, without redundant capacitors
 (after Tsai et al., "A 0.003 mm2 10 b 240 MS/s 0.7 mW SAR ADC in 28 nm CMOS With Digital Error
@@ -14,26 +15,43 @@ code B low and never high. The dummy pair is then reused for two more decisions,
 the code is min(1023, B + E1 + E0). A test pin shifts the raw decisions out during the next
 conversion.
 
-## Block diagram
+## Block diagram and ports
 
 ```
- vinp -[1k]-> bootstrap p --> topp -+- cdac p <-- cdac_driver p <-- dac_p[17:0]
-                    |               |   (b6a bottom plates on vinp while tracking)
-                    +-> b6a p       +-> comparator inp --+
-                                                         +-> SR latch --> sar_logic --> code[9:0]
- vinn -[1k]-> bootstrap n --> topn -+-> comparator inn --+                  |         eoc, tst_out
-                    +-> b6a n       +- cdac n <-- cdac_driver n <-- dac_n[17:0]
- clk 2.8 MHz, rst_n, tst_en ------------------------------------------> sar_logic --> smp, hold, cmp_clk
+ vinp  -[1k]-> bootstrap 0p (smp0) --+
+ vin1p -[1k]-> bootstrap 1p (smp1) --+-> topp -+- cdac p <-- cdac_driver p <-- dac_p[17:0]
+                     (both also to b6a p)      |
+                                               +-> comparator inp --+
+                                                                    +-> SR latch --> sar_logic --> code[9:0]
+                                               +-> comparator inn --+                    |      eoc, tst_out
+ vinn  -[1k]-> bootstrap 0n (smp0) --+-> topn -+- cdac n <-- cdac_driver n <-- dac_n[17:0]
+ vin1n -[1k]-> bootstrap 1n (smp1) --+   (both also to b6a n)
+ clk 2.8 MHz, rst_n, tst_en, ch, pd ----------------------------------> sar_logic --> smp0, smp1, hold, cmp_clk
 ```
+
+| port | direction | meaning |
+|---|---|---|
+| vinp, vinn | in | channel 0, differential, 0.6 V common mode, 0.4 V peak on each side at full scale |
+| vin1p, vin1n | in | channel 1, as channel 0 |
+| vref | in | 0.8 V reference, the DAC drivers' supply |
+| vdda, vss | supply | 1.08 V to 1.32 V analog supply and ground |
+| clk | in | 2.8 MHz clock |
+| rst_n | in | reset, low active, asserted asynchronously and released through a two-flop synchroniser on clk; cycle 0 of the first conversion is the third rising edge after rst_n rises, and that edge raises no eoc |
+| tst_en | in | test shift enable, sampled at eoc |
+| ch | in | channel of the next conversion, sampled at every rising edge that enters cycle 0 (eoc, the first edge after reset, the wake-up edge) |
+| pd | in | power-down request, sampled with ch; a conversion in progress ends first, and the first rising edge after pd falls starts a whole conversion |
+| code[9:0] | out | corrected code, valid with eoc |
+| eoc | out | one clock cycle high at the end of each conversion; low in power-down |
+| tst_out | out | D9 to D0, E1, E0 of the last conversion, MSB first, in cycles 1 to 12 of the next conversion |
 
 | block | file | content |
 |---|---|---|
-| bootstrap | `cells/bootstrap.sp` | NMOS top-plate switch with a cap_cmim boost capacitor; the gate pull-down, a series NMOS with its gate at vdd and a switch, ends on the capacitor's bottom plate, so it conducts only once the plate is reset; smp is slowed to about 1 ns inside the cell; a second small switch on the same gate puts the b6a bottom plates on the input while tracking |
+| bootstrap | `cells/bootstrap.sp` | four of them, one a channel and side, on the same top plates, so that the sampling switches are the channel multiplexer; the top-plate switch is a T of two NMOS on the boosted gate, with its middle node held at vref in hold by a PMOS on the same gate, so that the idle channel's input cannot reach the floating top plate; a cap_cmim boost capacitor; the gate pull-down, a series NMOS with its gate at vdd and a switch, ends on the capacitor's bottom plate, so it conducts only once the plate is reset; smp is slowed to about 1 ns inside the cell; a small plain switch on the same gate puts the b6a bottom plates on the input while tracking |
 | cdac | `cells/cdac.sp`, `layout/cdac.py` | 512 cap_cmim units of 4 fF a side, weights 256 to 2 split in halves a and b, a 1-unit b0 and a 1-unit dummy, the netlist typed out by `cells/cdac.py`; drawn by a klayout script (79.04 um x 83.16 um, a 26 x 24 grid at a 3.04 um pitch with a ring of dummy units whose plates and TopMetal1 are at vss, b8 to b5 in common centroid about the centre, b4 to the dummy in the middle, bottom-plate tracks on Metal3 under the plates, `doc/cdac_layout.png`) and simulated from its extracted layout |
 | cdac_driver | `cells/cdac_driver.sp`, `layout/cdac_driver.py` | one inverter on vref a bottom plate, with the hold on both rails through about 3 kOhm; the b8 and b7 halves have an rhigh resistor in the branch that switches in a conversion, each length set on the extracted array so that at slow the steps are left 0.5 to 0.7 LSB short for the correction; the b6a driver is a tristate released while tracking, its enable complement on vdd; drawn by a klayout script that reads the resistor sizes from the netlist (75.60 um x 17.03 um, outputs at the array's 4.2 um line pitch, `doc/cdac_driver_layout.png`) and simulated from its extracted layout |
 | comparator | `cells/comparator.sp`, `layout/comparator.py` | NMOS-input dynamic integrating preamplifier, cross-coupled latch, SR latch that holds the decision through reset; drawn by a klayout script (17.07 um x 23.78 um, input pair in a cross-quad common centroid with dummies, `doc/comparator_layout.png`) and simulated from its extracted layout |
 | adc_core | `cells/adc_core.sp` | the analog top that the benches include; the top-level wires between the blocks are estimated loads (below) |
-| sar_logic | `rtl/sar_logic.sv` | sequence, split-capacitor switching, correction, code, eoc, test shift; rst_n released through a two-flop synchroniser; every register group clocked through a kit `sg13g2_lgcp_1` only in the cycles that can change it, and back in its defined state within one conversion from any state (53 flops, 12 clock gates); taken through the kit's stock OpenROAD flow by `flow/run_flow.py` |
+| sar_logic | `rtl/sar_logic.sv` | sequence, split-capacitor switching, correction, code, eoc, test shift, channel selection and power-down; rst_n released through a two-flop synchroniser; a root clock gate that stops the logic in power-down, and every register group clocked through a kit `sg13g2_lgcp_1` only in the cycles that can change it, and back in its defined state within one conversion from any state (56 flops, 15 clock gates); taken through the kit's stock OpenROAD flow by `flow/run_flow.py` |
 | model | `model/adc_model.sv` | real-number model of the analog part, in closed loop with `sar_logic` |
 
 The split-capacitor switching keeps the comparator's common mode at the input's 0.6 V through the
@@ -44,12 +62,14 @@ takes that loss back, so the full scale is about 3 % to 4 % above 1.6 Vpp at eve
 
 The comparator, the array and the drivers are drawn and simulated from their extracted layouts;
 the bootstraps are not drawn yet. The analog top is not drawn either, so `cells/adc_core.sp`
-holds the wires between the blocks as estimated loads:
+holds the wires between the blocks as estimated loads, and the bootstrap its switch devices'
+drain-source capacitance:
 
 | wire | estimate | route it stands for |
 |---|---|---|
 | each top plate | 10 fF | the array's top plate on TopMetal2 over its vss ring to the switch and the comparator, about 40 um |
 | each b6a line | 4 fF | the array's edge to the bootstrap's second switch |
+| across each device of a T-switch, in `cells/bootstrap.sp` | 2 fF | drain to source of an off 6.5 um device, which the kit's MOS model leaves out (1.2 fF for 4 um in the plan, scaled) |
 
 The array's lines leave its bottom edge on Metal2 at x = 5.92 um + k 4.2 um, and the drivers'
 outputs reach their top edge on Metal3 at x = 2.10 um + k 4.2 um, so the drivers' cell sits under
@@ -60,17 +80,19 @@ wire.
 
 `rtl/sar_logic.sv` takes each decision at a rising edge of clk from the comparator's SR latch,
 drives the bottom-plate lines, adds E1 and E0 to the binary code at eoc, and loads the raw
-decisions into the test register. Each register group sits behind a kit `sg13g2_lgcp_1` that
-passes only the edges that can change it:
+decisions into the test register. The logic runs on clk behind a root gate, which stops it in
+power-down. Each register group sits behind a kit `sg13g2_lgcp_1` of its own that passes only the
+edges that can change it:
 
 | registers | flops | clocked |
 |---|---|---|
 | reset synchroniser | 2 | until it has released, through a gate on the hold and eoc gate's clock |
-| cycle counter, lower two bits (Gray code) | 2 | every cycle |
-| cycle counter, upper two bits | 2 | on the four edges where they change, and the edge that leaves cycle 0 |
+| cycle counter, lower two bits (Gray code) | 2 | every edge that the root gate passes |
+| cycle counter, upper two bits | 2 | on the four edges where they change, and the edges that leave cycles 0, 13, 14 and 15 |
 | hold, eoc | 2 | on the edges that leave cycles 13, 0 and 1 |
-| smp | 1 | on the falling edges of cycles 0 and 1 |
-| a halves of b8 to b1, both sides | 16 | one gate for each pair of weights, at their two decisions and at eoc |
+| pd register, channel | 2 | on the edges that leave cycles 13, 14 and 15, through a gate on the hold and eoc gate's clock |
+| smp0, smp1 | 2 | on the falling edges of cycles 0 and 1 |
+| a halves of b8 to b1, both sides | 16 | one gate for each pair of weights, at their two decisions and at eoc; the four gates hang on one gate open in cycles 2 to 9 and 13 to 15 |
 | b0, dummy pair, D0 | 5 | on the edges that leave cycles 1 and 10 to 13 |
 | code | 10 | at eoc, through a gate on the hold and eoc gate's clock |
 | test register, tst_out | 13 | at eoc with tst_en high, then while a frame shifts out |
@@ -95,24 +117,65 @@ stays until the next reset and changes nothing, because the second flop holds th
 
 The recovery bench (`benches/logic/recovery.py`, run by the flow bench) disturbs the routed
 netlist in Icarus with the kit's cell models and the cells' delays at tt. It releases rst_n at 40
-instants over one clock period, 10 of them inside 1 ns before a rising edge, and makes each flop of
-the netlist take a wrong value once, by forcing its D pin to the inverse across one of its own
-clock edges in a conversion drawn from a fixed seed (the two synchroniser flops, which see no edge
-once released, through a forced pulse on their clock pin). An ideal comparator closes the loop.
-From the first whole conversion after each disturbance, three conversions are checked: the code
-against the input's right code, eoc one cycle high every 14 cycles, 12 comparator clocks, the
-bottom plates at their sampling levels while smp is high, the frame on tst_out, and tst_out low
-outside a frame. The project's row `logic_recovery` holds the number of wrong conversions at 0.
+instants over one clock period, 10 of them inside 1 ns before a rising edge, raises pd in each
+cycle of a conversion at 24 instants and lowers it after the logic has parked (with ch changed
+while parked) at 24 instants, 4 of them inside 1 ns before a rising edge, changes ch in each cycle
+of a conversion, and makes each flop of the netlist take a wrong value once, by forcing its D pin
+to the inverse across one of its own clock edges in a conversion drawn from a fixed seed (the two
+synchroniser flops, which see no edge once released, through a forced pulse on their clock pin).
+An ideal comparator closes the loop, with the opposite input on channel 1. From the first whole
+conversion after each disturbance, three conversions are checked: the code against the right
+code of the channel asked for, eoc one cycle high every 14 cycles, 12 comparator clocks, smp0 and
+smp1 never high together, the bottom plates at their sampling levels while either is high, the
+frame on tst_out, and tst_out low outside a frame. The project's row `logic_recovery` holds the
+number of wrong conversions at 0.
 
-In the flow, CTS builds no tree under a gate that drives 8 flops or fewer (`flow/cts_gated.tcl`),
-and the root's sinks hang on two `sg13g2_buf_1`. The ports carry no buffers, because the outputs
+### Power-down and the channel
+
+pd and ch are sampled on every rising edge that enters cycle 0: the eoc edge, the first edge after
+reset and the wake-up edge. ch selects the channel of the conversion that starts there, and the
+logic raises smp0 or smp1 for it, never both. With pd high at that edge the logic parks instead:
+
+| edge | with pd high |
+|---|---|
+| eoc edge | code and eoc out as usual, a frame loaded if tst_en is high; the counter goes to its after-reset state, so no sampling starts |
+| next edge | eoc cleared; the root gate's enable falls, so the clock stops after it |
+| while parked | smp0, smp1, hold, cmp_clk, eoc and tst_out low, the comparator in reset, every bottom-plate line at its sampling level, the code at its last value; only the root gate's clock pin switches |
+| first rising edge after pd falls | cycle 0 of a whole conversion on the channel that ch asks for then; its code comes at its eoc 14 edges later |
+
+A conversion is never cut: pd raised in a conversion takes effect at its eoc. The root gate's
+enable is low only while pd is high, the pd register is set, the counter is in its after-reset
+state and eoc is low, so pd low opens it before the next edge, and an upset of the pd register
+alone cannot stop a conversion. Reset clears the pd register and so opens the root gate: a reset
+during power-down releases the synchroniser, and with pd still high the logic parks again on the
+first edge after the release, starting no conversion. A frame loaded at the eoc that parked the
+logic shifts out in cycles 1 to 12 of the first conversion after the wake-up, because the test
+register shifts only in a running conversion. pd lowered inside its input delay, within 1 ns of an
+edge, wakes the logic at that edge or at the next.
+
+The logic bench runs a second bench around the model for the two modes (`modes_bench.sv`), with
+its own reference of the expected sequence stepped at every clock edge: ch changed in the middle
+of conversions both ways, pd raised mid-conversion, a nanosecond before an eoc edge and a
+nanosecond after one, ch changed during a power-down and during a reset, tst_en high across a
+power-down with code 512 in the frame, a reset pulse while parked, a pd pulse inside a conversion,
+and then pd, ch, tst_en and both channels' inputs changed at 400 instants drawn from a fixed
+seed. Every output is checked at both clock edges against the reference, each conversion's code
+against the input of the channel asked for, and each frame against its code. Its trace, up to the
+end of a stretch of the first power-down, is replayed into the routed netlist by the flow, which
+takes the logic's power-down figure from it.
+
+In the flow, CTS builds no tree under a gate that drives 8 flops or fewer (`flow/cts_gated.tcl`).
+The clk port drives the root gate alone, and the root gate drives its 8 sinks itself, one of them
+the single inverter in front of the sample and comparator gates, which the flow's
+`repair_clock_inverters` is kept from copying. The ports carry no buffers, because the outputs
 drive the neighbouring analog interface and a buffer on each dac line would switch with it; the
 constraints give every input the drive of an `sg13g2_buf_4` and every output 10 fF. cmp has a
 minimum input delay of half a period plus 1 ns, because it changes only after the comparator
 decides in the low half. Its decision at 0.8 V of overdrive takes 1.03 ns at fast and 1.13 ns at
 tt, by the delay and regeneration figures of the extracted comparator in the model's block runs
 (the CI run of 8d625ef). rst_n's own path is bounded to half a period and its removal is not
-timed; the recovery and removal of the synchroniser's output are.
+timed; the recovery and removal of the synchroniser's output are. pd and ch are host inputs like
+tst_en, and smp0 and smp1 are timed from the falling edge like smp before them.
 
 ## Model
 
@@ -133,20 +196,6 @@ The effective time constants of the small steps (b5 to b0) are set by a drift of
 of the held top plates, not by their drivers (design notes, "Small steps look slow").
 The sampler's transfer is static, so the distortion of the sampling instant at high input
 frequency is not in the model.
-
-## Ports
-
-| port | direction | meaning |
-|---|---|---|
-| vinp, vinn | in | differential input, 0.6 V common mode, 0.4 V peak on each side at full scale |
-| vref | in | 0.8 V reference, the DAC drivers' supply |
-| vdda, vss | supply | 1.08 V to 1.32 V analog supply and ground |
-| clk | in | 2.8 MHz clock |
-| rst_n | in | reset, low active, asserted asynchronously and released through a two-flop synchroniser on clk; cycle 0 of the first conversion is the third rising edge after rst_n rises, and that edge raises no eoc |
-| tst_en | in | test shift enable, sampled at eoc |
-| code[9:0] | out | corrected code, valid with eoc |
-| eoc | out | one clock cycle high at the end of each conversion |
-| tst_out | out | D9 to D0, E1, E0 of the last conversion, MSB first, in cycles 1 to 12 of the next conversion |
 
 ## Results
 
@@ -302,11 +351,11 @@ of `requirements.txt`.
 | `make sine` | converts a -1 dBFS sine at typical with the logic in the loop and prints its 32 codes and their fit error |
 | `make test` | builds the co-simulation library, the model, the CDAC netlist and the three layouts from source, runs the Python and co-simulation tests and the layout rule script, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make model` | builds the model in closed loop with the logic (`build/model/model_bench`), which the `model` and `agreement` benches run |
-| `make logic` | runs the logic bench: the logic with the model in Verilator, the reset test in Icarus, and the trace of continuous conversions that the flow replays |
-| `make flow` | takes `sar_logic` through the stock OpenROAD flow, replays the logic bench's two traces into the routed netlist, runs the recovery bench on it, and prints violations, slack at slow and fast, the logic's power and the recovery figures |
+| `make logic` | runs the logic bench: the logic with the model in Verilator in continuous conversions and in the two modes, the reset test in Icarus, and the traces that the flow replays |
+| `make flow` | takes `sar_logic` through the stock OpenROAD flow, replays the logic bench's three traces (tst_en low, tst_en high, a power-down) into the routed netlist, runs the recovery bench on it, and prints violations, slack at slow and fast, the logic's power in conversion and in power-down and the recovery figures |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from a whole sign-off run (`RUN`, `RUN_NAME`) and the model |
 | `make crossings` | outside CI: each block's shortest bench and `dc_transfer` at the crossings of the supply, temperature and process ranges (`characterisation/crossings.toml`) |
-| `make mismatch` | outside CI: `offset` over 100 mismatch seeds and `dc_transfer` over 10 at tt, with a summary |
+| `make mismatch` | outside CI: `offset` of each channel over 100 mismatch seeds and `dc_transfer` over 10 at tt, with a summary |
 | `make sfdr-sources` | outside CI: the model's SFDR with the sampler's bend and the array's ratio errors taken out one at a time, and each bit's weight error, from the block parameters of a whole sign-off run (`RUN`) |
 
 `.ci/run` installs what the project uses and runs `make test`. On 2026-12-25 the whole of
