@@ -306,6 +306,107 @@ has no slow and cold or fast and hot corner at the specification's supplies, so 
 at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) alone, and its bench and recovery bench have no
 process corner.
 
+The two modes' crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second channel's T-switch and power-down (the working tree that became commit 26faf65) change
+the bootstrap and add the ``crosstalk`` and ``powerdown`` decks, so the bootstrap's own bench, the
+droop bench and the two new decks were run at the ten crossings (``signoff sim -j 3
+characterisation/crossings.toml bootstrap droop crosstalk powerdown``, 2026-12-25, about
+20 minutes on 3 of 8 cores). ``pd_power``'s limit is set at tt; at the crossings its figure is
+recorded against it.
+
+.. list-table:: the bootstrap, droop and the two modes at the crossings
+   :header-rows: 1
+   :widths: 16 12 14 13 10 13 14
+
+   * - crossing
+     - droop (LSB)
+     - largest device voltage (V)
+     - crosstalk (LSB)
+     - wake_error (LSB)
+     - pd_power (nW)
+     - device voltage on the first track edge (V)
+   * - ss_cold
+     - 0.069
+     - 1.135
+     - 0.011
+     - 0
+     - 0.18
+     - 1.097
+   * - ss_hot
+     - 0.065
+     - 1.117
+     - 0.00013
+     - 0
+     - 2.0
+     - 1.094
+   * - ff_hot_low
+     - 0.030
+     - 1.095
+     - 0.00020
+     - 0
+     - 72
+     - 1.093
+   * - ff_cold_high
+     - 0.014
+     - 1.333, **unmet**
+     - 0.000066
+     - 0
+     - 9.2
+     - 1.333
+   * - ss_passives_bcs
+     - 0.00042
+     - 1.141
+     - 0.0036
+     - 0
+     - 0.18
+     - 1.102
+   * - ff_passives_wcs
+     - 0.017
+     - 1.331, **unmet**
+     - 0.0013
+     - 0
+     - 110
+     - 1.332
+   * - sf_cold_low
+     - 0.065
+     - 1.108
+     - 0.0053
+     - 1
+     - 0.61
+     - 1.093
+   * - fs_cold_low
+     - 0.059
+     - 1.111
+     - 0.00020
+     - 0
+     - 1.1
+     - 1.093
+   * - sf_hot_high
+     - 0.0049
+     - 1.334, **unmet**
+     - 0.0036
+     - 0
+     - 24
+     - 1.334
+   * - fs_hot_high
+     - 0.0083
+     - 1.336, **unmet**
+     - 0.00013
+     - 0
+     - 33
+     - 1.336
+
+Every crossing meets ``droop``, ``crosstalk`` and ``wake_error``. ``bootstrap_voltage`` misses at
+the four crossings with a 1.32 V supply, as before the T-switch (worst 1.336 V at fs_hot_high), and
+the first track edge after a power-down never sets the largest device voltage. ``wake_error`` is
+1 LSB at sf_cold_low, at its limit: the first code after the wake-up is 945 and the steady one 946,
+with the held top-plate difference of the two conversions 0.039 LSB apart, so the +0.7 V input sits
+near a code transition there. The power-down power is leakage and grows with temperature and a
+fast process: it passes 20 nW at the four crossings at 85 C (24 nW to 110 nW), as at the fast
+sign-off corner.
+
 Mismatch
 --------
 

@@ -200,83 +200,103 @@ frequency is not in the model.
 ## Results
 
 Every figure below comes from the sign-off run of `signoff/nicmonsar.toml` inside `.ci/run` on a
-clean clone of commit 8d625ef on 2026-12-25. The comparator, the array and the drivers are
+clean clone of commit 26faf65 on 2026-12-25. The comparator, the array and the drivers are
 simulated from their extracted layouts (Magic, capacitance only) in every bench that holds them,
 and the model takes its block parameters from those netlists; the bootstraps and the kit's
-standard cells are simulated from their schematics, with the estimated top-level wires of
-`cells/adc_core.sp`. `signoff` labels a row "schematic" whenever any cell of its deck is, so its
-own values file calls every converter row here schematic. The benches are in `benches/` and
-`model/`.
+standard cells are simulated from their schematics, with the estimated loads of
+`cells/adc_core.sp` and `cells/bootstrap.sp`. `signoff` labels a row "schematic" whenever any cell
+of its deck is, so its own values file calls every converter row here schematic. The benches are
+in `benches/` and `model/`. Every converter bench but `channel_switch`, `crosstalk` and
+`powerdown` converts channel 0 with channel 1 at the common mode and pd low.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| sndr, -1 dBFS at 99.56 kHz, 4096 points | ≥ 54 dB | 59.0 | 59.7 | 58.7 | model |
-| SNDR with the correction turned off, code B + 1 (printed beside it) | | 58.7 | 59.4 | 58.5 | model |
-| ENOB, (SNDR - 1.76) / 6.02 | | 9.51 | 9.62 | 9.46 | model |
-| sfdr (stretch) | ≥ 70 dB | 68.3, unmet | 73.7 | 67.5, unmet | model |
+| sndr, -1 dBFS at 99.56 kHz, 4096 points | ≥ 54 dB | 58.9 | 59.8 | 59.1 | model |
+| SNDR with the correction turned off, code B + 1 (printed beside it) | | 58.8 | 59.5 | 58.6 | model |
+| ENOB, (SNDR - 1.76) / 6.02 | | 9.49 | 9.65 | 9.53 | model |
+| sfdr (stretch) | ≥ 70 dB | 67.4, unmet | 77.2 | 73.6 | model |
 | model_agreement, largest code difference on the 21 DC inputs | ≤ 1 LSB | 1 | 1 | 1 | model and transistors |
-| dc_linearity, corrected endpoint error over 21 DC inputs | ≤ 1.5 LSB | 0.70 | 0.95 | 1.00 | comparator, array and drivers extracted, bootstraps schematic |
-| raw binary endpoint error (printed beside it) | | 0.70 | 0.95 | 1.00 | same run |
-| full_scale, codes left at ±0.8 V (own row) | ≥ 1 LSB | 17 | 18 | 16 | same run |
-| function_tt, largest deviation of a -1 dBFS sine from its fit | ≤ 2 LSB | 0.72 | | | same netlists |
-| offset, worst of 10 mismatch seeds | ≤ 8 LSB | 3.5 | | | same netlists |
-| power (vdda 2.44 pJ and vref 1.88 pJ a conversion), analog alone | ≤ 6 µW | 0.86 | | | same netlists |
-| droop over one conversion | ≤ 1 LSB | | | 0.0008 | same netlists |
+| dc_linearity, corrected endpoint error over 21 DC inputs | ≤ 1.5 LSB | 0.55 | 0.90 | 0.75 | comparator, array and drivers extracted, bootstraps schematic |
+| raw binary endpoint error (printed beside it) | | 0.55 | 0.90 | 0.75 | same run |
+| full_scale, codes left at ±0.8 V (own row) | ≥ 1 LSB | 15 | 16 | 14 | same run |
+| function_tt, largest deviation of a -1 dBFS sine from its fit | ≤ 2 LSB | 0.49 | | | same netlists |
+| offset, worst of 10 mismatch seeds | ≤ 8 LSB | 2.5 | | | same netlists |
+| power (vdda 2.50 pJ and vref 1.89 pJ a conversion), analog alone | ≤ 6 µW | 0.88 | | | same netlists |
+| droop over one conversion | ≤ 1 LSB | | | 0.037 | same netlists |
 | decision_time at 1 mV | ≤ 25 ns | | 2.83 | | extracted comparator |
 | comparator_noise, .noise estimate (stretch) | ≤ 0.5 mV rms | 0.23 | 0.19 | 0.27 | extracted comparator |
-| settling_error, b8, b7 and b6 steps at the next decision (own row) | ≤ 0.7 LSB | 0.058 | 0.598 | 0.0020 | whole core, comparator, array and drivers extracted |
-| msb_settling_used, least b8 or b7 error at slow (own row) | ≥ 0.5 LSB | | 0.592 | | same run |
+| settling_error, b8, b7 and b6 steps at the next decision (own row) | ≤ 0.7 LSB | 0.058 | 0.601 | 0.0017 | whole core, comparator, array and drivers extracted |
+| msb_settling_used, least b8 or b7 error at slow (own row) | ≥ 0.5 LSB | | 0.596 | | same run |
 | correction_monotonic, step-backs of the corrected code (own row) | 0 | 0 | 0 | 0 | comparator, array and drivers extracted, bootstraps schematic |
 | correction_no_missing_code, codes skipped (own row) | 0 | 0 | 0 | 0 | same run |
-| correction_active, corrections made (own row, at slow; tt and fast from the bench's log) | ≥ 1 | 1 | 5 | 0 | same run |
-| bootstrap_voltage, largest device voltage (own row) | ≤ 1.32 V | 1.214 | 1.150 | 1.337, unmet | schematic |
+| correction_active, corrections made (own row, at slow; tt and fast from the bench's log) | ≥ 1 | 0 | 1 | 0 | same run |
+| channel_switch, largest difference of either channel's code from channel 0's steady code, channels alternated every conversion at +0.7 V and -0.7 V (own row) | ≤ 1 LSB | 0 | 0 | 0 | same run |
+| crosstalk, shift of a channel 0 conversion at +0.4 V by a full-scale 99.56 kHz sine on channel 1, top-plate difference at E0 with the decisions forced alike, worst of three phases (own row) | ≤ 0.2 LSB | 0.0097 | 0.00007 | 0.0029 | whole core, comparator, array and drivers extracted |
+| wake_error, first code after a power-down from top and b6a plates at 0 V against the steady code, at +0.7 V and -0.3 V (own row) | ≤ 1 LSB | 0 | 0 | 0 | comparator, array and drivers extracted, bootstraps schematic |
+| pd_power, vdda and vref after 20 µs of power-down (own row, at tt; slow and fast from the bench's log) | ≤ 20 nW | 3.2 | 0.18 | 110 | same run |
+| bootstrap_voltage, largest device voltage (own row) | ≤ 1.32 V | 1.214 | 1.131 | 1.337, unmet | schematic |
 
 The logic rows run once, without corners, and the flow times its own corners:
 
 | row | limit | figure | run |
 |---|---|---|---|
-| logic_bench, failed self-checks (400,412 checks over 3,018 conversions, among them two traces of 503 conversions with tst_en low and high, each replayed in Icarus) | 0 | 0 | Verilator, logic with the model |
+| logic_bench, failed self-checks (477,758 checks: 3,018 continuous conversions, among them two traces of 503 conversions with tst_en low and high, each replayed in Icarus, and the modes bench's 356 conversions, 195 of them on channel 1, 81 power-downs, 80 wake-ups, 3 frames of code 512 across a power-down and a reset while parked, its trace replayed too) | 0 | 0 | Verilator, logic with the model |
 | stream_reassembly, framed conversions whose reassembled stream differs from the code (1,484 frames) | 0 | 0 | same run |
 | correction_adds_only, conversions whose code is below B | 0 | 0 | same run |
-| logic_reset, outputs unknown during and after reset | 0 | 0 | Icarus |
+| logic_reset, outputs unknown during and after reset, a reset while parked among them | 0 | 0 | Icarus |
 | route_violations, router DRC, antenna and the kit's KLayout DRC (its whole-chip density rules left out) | 0 | 0 | stock OpenROAD flow |
-| setup_slack, 5 % derate, worst of slow (8.68 ns) and fast (9.45 ns) | ≥ 0 ns | 8.68 | same flow |
-| hold_slack, 5 % derate, worst of slow (0.264 ns) and fast (0.105 ns) | ≥ 0 ns | 0.105 | same flow |
-| logic_power, routed logic at tt (own row) | ≤ 5 µW | 4.81 | same flow, typical Liberty |
-| logic_recovery, wrong conversions after 40 reset releases and 53 flop upsets, 279 conversions checked (own row) | 0 | 0 | recovery bench in the same flow, routed netlist in Icarus at tt |
+| setup_slack, 5 % derate, worst of slow (8.14 ns) and fast (9.22 ns) | ≥ 0 ns | 8.14 | same flow |
+| hold_slack, 5 % derate, worst of slow (0.276 ns) and fast (0.110 ns) | ≥ 0 ns | 0.110 | same flow |
+| logic_power, routed logic at tt in continuous conversions (own row) | ≤ 5 µW | 4.98 | same flow, typical Liberty |
+| logic_recovery, wrong conversions after 40 reset releases, 24 power-downs, 14 channel changes and 56 flop upsets, 402 conversions checked (own row) | 0 | 0 | recovery bench in the same flow, routed netlist in Icarus at tt |
 
 Power at tt, 1.2 V, 27 C and 200 kS/s:
 
 | part | power | run |
 |---|---|---|
-| comparator, bootstraps, drivers and reference (the power row, ≤ 6 µW) | 0.86 µW | `power`, transistors |
-| logic, routed, in continuous conversions with tst_en low (310 cells, 53 flops, 12 clock gates) | 4.81 µW | `flow`, OpenSTA's report at the typical Liberty |
-| the same with each default internal power table counted once | 3.88 µW | same flow |
-| arithmetic floor of the registers and gates that the logic keeps, in the report's accounting | 2.60 µW | same flow, from the typical Liberty |
-| of the logic, its clock tree | 1.46 µW | same flow |
+| comparator, bootstraps, drivers and reference (the power row, ≤ 6 µW) | 0.88 µW | `power`, transistors |
+| logic, routed, in continuous conversions with tst_en low (321 cells, 56 flops, 15 clock gates) | 4.98 µW | `flow`, OpenSTA's report at the typical Liberty |
+| the same with each default internal power table counted once | 4.02 µW | same flow |
+| arithmetic floor of the registers and gates that the logic keeps, in the report's accounting | 2.80 µW | same flow, from the typical Liberty |
+| of the logic, its clock tree | 1.60 µW | same flow |
 | of the logic, leakage | 0.06 µW | same flow |
-| logic with tst_en high, every conversion's decisions shifted out | 7.63 µW | same flow |
-| total, with the report's figure and tst_en low | 5.67 µW | |
-| Walden figure of merit, P / (2^ENOB fs) with the model's ENOB at tt | 39 fJ per step (5.9 fJ for the analog part alone) | |
+| logic with tst_en high, every conversion's decisions shifted out | 7.79 µW | same flow |
+| total, with the report's figure and tst_en low | 5.86 µW | |
+| Walden figure of merit, P / (2^ENOB fs) with the model's ENOB at tt | 41 fJ per step (6.1 fJ for the analog part alone) | |
+
+In power-down with the clock running:
+
+| part | power | run |
+|---|---|---|
+| analog blocks, vdda (2.74 nW) and vref (0.48 nW), the pd_power row | 3.2 nW (0.18 nW at slow, 110 nW at fast) | `powerdown`, transistors |
+| logic, leakage | 0.062 µW | `flow`, the replay of a stretch of power-down at tt |
+| logic, the root gate and the clk net | 0.045 µW | same flow |
+| the clock input cell in front of the logic, a kit buffer driving the root gate's clock pin | 0.051 µW | same flow, from the typical Liberty |
+| logic in all, `logic_powerdown_uw` | 0.158 µW | same flow |
+
+A host that stops the clock in power-down saves the root gate's and the clock input's share. At
+fast the analog power-down power is leakage, about three quarters of it in the four bootstraps (design
+notes, "Power-down power at fast").
 
 The logic took 23.2 µW with every register clocked every cycle (the sign-off run of e9dd8e6) and
-7.30 µW with each group gated (the sign-off run of 377796b). It now takes 4.81 µW, under the
-project's row of 5 µW, but not at the 4 µW that was aimed at: the gates' idle and enable cost
-(about 0.94 µW) and the fanout buffers that synthesis puts on the counter's lowest bit and on cmp
-(0.34 µW) stand between it and the floor, by OpenSTA's power of each instance in a flow run of
-the same RTL with the same figures (design notes, "Logic power, third attempt"). The
-activity comes from traces of the logic bench in continuous conversions with tst_en low and
-high, replayed into the routed netlist in Icarus with the kit's cell models and delays at tt.
-Each replay must match its trace at every sample, and OpenSTA annotates all 1060 pins of the
-routed design from it. OpenSTA's report adds a pin's default internal power table on top of its
-state-dependent ones, on the flops' CLK, D and RESET_B pins, the clock gates' GATE pins, and the
-select and inverted inputs of `sg13g2_mux2_1`, `sg13g2_nand2b_1` and `sg13g2_nor2b_1` in this
-design. The counted-once figure keeps each default table only for the states that no
-conditional table covers, and the flow's log lists the pins. The row holds the report's figure.
-The floor counts every kept flop clock pin in its cheapest state at 0.1 ns slews and pin loads
-without wires (`floor_power()` in `flow/run_flow.py`). The reference energy, 1.88 pJ a
-conversion, is over the plan's 1.5 pJ allowance, because the drawn lines charge their capacitance
-to the other lines too (design notes, "Reference energy over the plan's allowance").
+7.30 µW with each group gated (the sign-off run of 377796b). With recovery from any state it took
+4.81 µW (the sign-off run of 8d625ef), and with the root gate, the pd and channel registers and
+smp1 it takes 4.98 µW, 0.02 µW under the project's row of 5 µW. The four pair gates hang on one
+gate open over the decisions, so that the root gate drives its 8 sinks itself, and the clock
+inverter's net is kept free of a tree (design notes, "Power over the row with the root gate").
+The activity comes from traces of the logic bench in continuous conversions with tst_en low and
+high, replayed into the routed netlist in Icarus with the kit's cell models and delays at tt;
+the power-down figure from a third trace, of the modes bench up to the end of a stretch of its
+first power-down. Each replay must match its trace at every sample, and OpenSTA annotates all
+1114 pins of the routed design from each. OpenSTA's report adds a pin's default internal power
+table on top of its state-dependent ones, on the flops' CLK, D and RESET_B pins, the clock gates'
+GATE pins, and the select and inverted inputs of `sg13g2_mux2_1`, `sg13g2_nand2b_1` and
+`sg13g2_nor2b_1` in this design. The counted-once figure keeps each default table only for the
+states that no conditional table covers, and the flow's log lists the pins. The row holds the
+report's figure. The floor counts every kept flop clock pin in its cheapest state at 0.1 ns slews
+and pin loads without wires (`floor_power()` in `flow/run_flow.py`). The reference energy,
+1.89 pJ a conversion, is over the plan's 1.5 pJ allowance, because the drawn lines charge their
+capacitance to the other lines too (design notes, "Reference energy over the plan's allowance").
 
 The drawn blocks' own configurations pass in the same CI run, each with DRC by the kit's deck,
 LVS and extraction, and one row on the block alone:
@@ -289,51 +309,69 @@ LVS and extraction, and one row on the block alone:
 
 On the extracted array a unit is 4.28 fF (0.28 fF of it wiring), the b8a line carries 738 fF, of
 which 548 fF goes to the top plate, and the top plate carries 28.4 fF to everything but the lines,
-24.3 fF of it to the dummy ring at vss (`cdac_ratio` at tt). With the switches, the comparator and
-the estimated top-level wire, Cp is 59.9 fF at tt in the model's block run. The project's rule
-script (`make layout-rules`, run by `make test` in the same CI run) finds no LU.b or wide-line
-spacing error in the three GDS files.
+24.3 fF of it to the dummy ring at vss (`cdac_ratio` at tt). The project's rule script
+(`make layout-rules`, run by `make test` in the same CI run) finds no LU.b or wide-line spacing
+error in the three GDS files.
+
+The second channel's switches sit on the same top plates, and each top-plate switch is a T whose
+middle node is held at vref in hold, so the idle channel cannot reach the floating plate. The
+kit's MOS model has no drain-source capacitance in an off device, so each device of the T carries
+an estimated 2 fF; with 1.2 fF across a plain switch the crosstalk deck gives 0.54 LSB at tt,
+against 0.0097 LSB with the T (design notes, "No coupling through an off switch"). `crosstalk`
+drives the bottom-plate lines from fixed patterns with the comparator held in reset, runs twice
+(channel 1 with the sine and at the common mode) and takes the top-plate difference at E0 in three
+conversions whose holds centre on 0°, 45° and 90° of the sine, in units of the b8 step over 256.
+`channel_switch` converts channel 0 alone at +0.7 V and -0.7 V, then the two channels alternated
+with +0.7 V on one and -0.7 V on the other, both ways round: every code equals channel 0's steady
+code at its input (946 and 77 at tt). `powerdown` parks the logic from its first edge, takes the
+analog power over 4 µs after 20 µs of power-down, wakes it with the top and b6a plates at 0 V,
+and compares the first code with the second at the same input, twice: the wake-up never sets the
+largest device voltage, which equals that of a later conversion at every corner (1.214, 1.096 and
+1.337 V on the wake-up edge against 1.214, 1.119 and 1.337 V), and the held top-plate difference
+of the first conversion is within 0.09 LSB of the second.
 
 The correction bench converts 18 DC inputs a quarter LSB apart across the transitions after the b8
 and b7 steps and prints the binary code, E1, E0 and the corrected code of each. It runs at reltol
 1e-4, a tenth of the other decks' tolerance, because its comparator decides near balance and the
 solver stopped at fast at 1e-3 (design notes, "The correction bench stopped at fast"). At every
-corner the corrected code never steps back and never skips a code. At slow five conversions are corrected. At tt and fast the
-settling bench leaves the MSB steps 0.058 and 0.0020 LSB short, so the correction has no work
-there (1 correction at tt, where the binary code itself reaches 256 and E1 and E0 add nothing; 0
-at fast), and the row that asks for corrections runs at slow alone.
+corner the corrected code never steps back and never skips a code. At slow one conversion is
+corrected (five before the T-switch). At tt and fast the settling bench leaves the MSB steps
+0.058 and 0.0017 LSB short, so the correction has no work there, and the row that asks for
+corrections runs at slow alone.
 
 The model's sampler is read where the first decision starts, after the hold has put the b6a
-plates back at vref. Its SFDR misses the stretch row at tt and fast through the third harmonic,
-which has two sources: the sampler's bend near the ends of the range, the larger, and the drawn
-array's systematic ratio errors. A bit's weight adds its a and b halves, so its error is larger
-than a group's: against the array's mean unit the bits are within 0.067 LSB of their weights at
-tt (b5, the weight of D6) and 0.074 LSB at fast, and that pattern alone gives an INL of 0.15 and
-0.16 LSB. With the block parameters of this run changed one at a time (`make sfdr-sources`), a
-straight sampler (the line through its nine inner inputs) gives 76.1 dB at tt and 73.0 dB at fast,
-ideal ratios 70.9 dB and 72.0 dB, and both 77.2 dB and 75.9 dB. The SFDR at tt moved from 66.6 dB
-in the run of 377796b to 68.3 dB, mostly because the first conversion now starts two clock edges
-later and the record samples other points of the sine: with the sine's phase moved back by those
-two periods the same parameters give 67.1 dB. The sine bench's largest fit error at tt moved from
-0.55 LSB to 0.72 LSB; its 32 codes also fall on other points of the sine now, which was not
-separated from other causes. The correction adds up to 0.3 dB at slow, where the
-MSB steps are left short. Every planted fault is caught in the same run: `slow_msb_rise` by
-settling_error, `slow_b7_rise` by the model's SNDR, `stream_e0_from_raw` by stream_reassembly,
-`slice_rest_from_halves` by logic_recovery, `latch_nmos_length` by the comparator's LVS and
+plates back at vref. With the T-switch the stretch SFDR row is met at fast (73.6 dB, 67.5 dB with
+the single switch in the run of 8d625ef) and still missed at tt (67.4 dB), through the third
+harmonic. The sampler deck runs at the sign-off tolerance, reltol 1e-3, where most of the bend
+that it reports is the solver's: for the single switch at tt its third-order term was -1.9e-3 at
+1e-3 against -3.2e-4 at 1e-4 (design notes, "The sampler table and the solver's tolerance"). So
+the split of the SFDR miss between the sampler's bend and the drawn array's ratio errors that
+`make sfdr-sources` gave on 8d625ef (a straight sampler 76.1 dB, ideal ratios 70.9 dB at tt) rests
+on a sampler table that is mostly numerical, and it is not rerun here. A bit's weight adds its a
+and b halves, so its error is larger than a group's: against the array's mean unit the bits are
+within 0.067 LSB of their weights at tt and 0.074 LSB at fast. The correction adds up to 0.3 dB
+at slow, where the MSB steps are left short. Every planted fault is caught in the same run:
+`slow_msb_rise` by settling_error, `slow_b7_rise` by the model's SNDR, `stream_e0_from_raw` by
+stream_reassembly, `slice_rest_from_halves` by logic_recovery, `root_gate_before_eoc` and
+`smp_channels_overlap` by logic_bench, `latch_nmos_length` by the comparator's LVS and
 `cdac_b8_unit_on_b7` by the array's ratio row. `doc/datasheet.rst` is generated from this run and
 the model (`make datasheet`).
 
 ngspice devices are silent in transient, so the noise figure is an estimate from `.noise` over
 the comparator's integration phase. The bootstrap's largest device voltage, 1.337 V at fast, is
 the edge of smp coupling onto nodes held at the 1.32 V supply; it stands unmet in
-`signoff/pending` after three attempts. The crossings of the supply,
-temperature and process ranges and the mismatch sweep (`make crossings`, `make mismatch`,
-2026-12-24, on the drawn core, and `dc_transfer` again at every crossing with the present logic on
-2026-12-25) are recorded in `doc/characterisation.rst`: every block works at every crossing, the bootstrap row misses at the four with a 1.32 V supply (worst 1.337 V), the
-offset over 100 seeds has a sigma of 1.98 LSB and a worst case of 5.5 LSB, and of the ten
-`dc_transfer` seeds one stopped the solver at the sign-off tolerance (it converts at a tighter
-one) and nine have an endpoint error of 1.00 LSB or less. `signoff/pending` lists every row
-that is not met, with its reason, and the run ends SIGNOFF OPEN.
+`signoff/pending` after three attempts. The crossings of the supply, temperature and process
+ranges and the mismatch sweep (`make crossings`, `make mismatch`, 2026-12-24, on the drawn core;
+`dc_transfer` again at every crossing with the recovering logic, and the bootstrap, droop and the
+two modes' decks with the T-switch, on 2026-12-25) are recorded in `doc/characterisation.rst`:
+every block works at every crossing, the bootstrap row misses at the four with a 1.32 V supply
+(worst 1.336 V with the T-switch), crosstalk stays within 0.011 LSB, the first code after a
+power-down within 1 LSB, and the power-down power passes 20 nW at the four crossings at 85 C
+(24 nW to 110 nW). The offset over 100 seeds has a sigma of 1.98 LSB and a worst case of 5.5 LSB
+(channel 0, before the T-switch; `make mismatch` now runs channel 1 too, which was not run for
+this change), and of the ten `dc_transfer` seeds one stopped the solver at the sign-off tolerance
+(it converts at a tighter one) and nine have an endpoint error of 1.00 LSB or less.
+`signoff/pending` lists every row that is not met, with its reason, and the run ends SIGNOFF OPEN.
 
 ## Use
 
@@ -359,17 +397,18 @@ of `requirements.txt`.
 | `make sfdr-sources` | outside CI: the model's SFDR with the sampler's bend and the array's ratio errors taken out one at a time, and each bit's weight error, from the block parameters of a whole sign-off run (`RUN`) |
 
 `.ci/run` installs what the project uses and runs `make test`. On 2026-12-25 the whole of
-`.ci/run` on a clean clone of commit 8d625ef, with an empty HOME, took 34.5 minutes on 8 cores
-(02:35 to 03:10 UTC), 33 of them in the converter's sign-off run (28 for its rows, 5 for its
-planted faults); the three drawn blocks' own configurations took under a minute together. That is
-above the 30 minutes aimed at. By the times of its run folders, the 32 conversions of `sine` took
-19 minutes, `agreement` 15 to 16 minutes at each corner, `correction` 15 to 16, `dc_transfer` 12,
-the `flow` bench 3.9 and `model` 2.5. The host ran slower that day than in the CI run of 377796b
-(`sine` then took 14 minutes, and the `power` bench of e06b7c7 and of the present logic took the
-same 2 minutes 36 seconds on it), and `correction`, now at a tenth of the tolerance, took 15 to 16
-minutes a corner where it took 12 to 13 at the former tolerance in the CI run of 6424661. The run ended as it should: the comparator, the array and the
-drivers SIGNOFF PASS, the converter SIGNOFF OPEN with 23 of its 24 items met (bootstrap_voltage
-open), and all six planted faults caught.
+`.ci/run` on a clean clone of commit 26faf65, with an empty HOME, took 46.5 minutes on 8 cores
+(06:30:44 to 07:17:12 UTC), 45 of them in the converter's sign-off run (34.7 for its rows, 10.0
+for its six planted faults); the three drawn blocks' own configurations took under a minute
+together. For its first 7 minutes the host also ran three simulations of the crossings record.
+That is above the 40 minutes aimed at. The run is bound by CPU: by the times of its run folders
+the rows' simulations took 4.2 hours one after the other, of which `sine` took 21 minutes,
+`correction` 19 minutes at each corner, `agreement` 16 to 17, `dc_transfer` 15, `channel_switch`
+8 to 10, `powerdown` 3, `crosstalk` 1.6 and the `flow` bench 3.7. The new rows of the two modes add about 40 CPU minutes, and the two new logic
+faults and the longer flow bench add to the faults' time (5 minutes in the CI run of 8d625ef).
+The run ended as it should: the comparator, the array and the drivers SIGNOFF PASS, the
+converter SIGNOFF OPEN with 27 of its 28 items met (bootstrap_voltage open), and all eight
+planted faults caught.
 
 ## Files
 
