@@ -5,7 +5,7 @@
 * device. In hold the middle node sits at vref, which keeps switch_top at a Vgs of -0.2 V or less.
 xswitch_input vin gate middle vss sg13_lv_nmos w=6.5u l=0.13u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ in series with switch_top, about the ron of the former single 4u/0.16u device
 xswitch_top middle gate vout vss sg13_lv_nmos w=6.5u l=0.13u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ minimum length, so its channel charge and the sampler's bend stay near the former device's
-xmiddle_clamp middle gate vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gated by the switch gate itself, so it turns on only once the pair is off
+xmiddle_clamp middle gate vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gated by the switch gate itself, so it turns on only once the pair is off; small, it holds only the middle node's few fF against the off pair's leakage
 xbottom_switch vin gate vbottom vss sg13_lv_nmos w=0.5u l=0.16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, for the 128 fF of input-sampled bottom plates
 xboost top bottom cap_cmim w=11.5u l=11.5u $ 200 fF holds the gate about 0.7 vdd above vin against the T-switch gates and the top parasitics
 xfollow gate bottom cap_cmim w=3.6u l=3.6u $ 20 fF drags the gate down with the plate at hold start, faster than gate_charge alone

@@ -652,6 +652,12 @@ A clock tree under the inverter
    itself: 4.98 uW, under the row of 5 uW by 0.02 uW. The delay cells that hold repair puts on the
    counter's two lower bits (0.06 uW) come from the gates' skew against the root gate's own sinks.
 
+A conversion reported on the next conversion's channel
+   Symptom: with the smp overlap fault applied, the modes bench reported a conversion of channel 0
+   at channel 1's input. Cause: the bench's checks at eoc read the channel of the conversion that
+   starts at that edge, set a moment earlier by its own reference. Fix: the channel is kept at the
+   sampling instant with the input, and the checks at eoc read that copy.
+
 Recovery instants in the past
    Symptom: the recovery bench stopped with "asked to wait" on its fifteenth power-down. Cause: the
    instants before a rising edge spread over a whole period, but the bench waited for them from a

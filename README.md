@@ -316,8 +316,9 @@ error in the three GDS files.
 The second channel's switches sit on the same top plates, and each top-plate switch is a T whose
 middle node is held at vref in hold, so the idle channel cannot reach the floating plate. The
 kit's MOS model has no drain-source capacitance in an off device, so each device of the T carries
-an estimated 2 fF; with 1.2 fF across a plain switch the crosstalk deck gives 0.54 LSB at tt,
-against 0.0097 LSB with the T (design notes, "No coupling through an off switch"). `crosstalk`
+an estimated 2 fF. In a `signoff sim` run of the same deck with 1.2 fF across a plain switch it
+gives 0.54 LSB at tt, against 0.0097 LSB with the T in this run (design notes, "No coupling
+through an off switch"). `crosstalk`
 drives the bottom-plate lines from fixed patterns with the comparator held in reset, runs twice
 (channel 1 with the sine and at the common mode) and takes the top-plate difference at E0 in three
 conversions whose holds centre on 0°, 45° and 90° of the sine, in units of the b8 step over 256.
@@ -341,15 +342,17 @@ corrections runs at slow alone.
 
 The model's sampler is read where the first decision starts, after the hold has put the b6a
 plates back at vref. With the T-switch the stretch SFDR row is met at fast (73.6 dB, 67.5 dB with
-the single switch in the run of 8d625ef) and still missed at tt (67.4 dB), through the third
-harmonic. The sampler deck runs at the sign-off tolerance, reltol 1e-3, where most of the bend
-that it reports is the solver's: for the single switch at tt its third-order term was -1.9e-3 at
-1e-3 against -3.2e-4 at 1e-4 (design notes, "The sampler table and the solver's tolerance"). So
+the single switch in the run of 8d625ef) and still missed at tt (67.4 dB, 68.3 dB before), through
+the third harmonic. The sampler deck runs at the sign-off tolerance, reltol 1e-3, where most of
+the bend that it reports is the solver's: in hand runs of that deck for the single switch at tt,
+its third-order term was -1.9e-3 at 1e-3 against -3.2e-4 at 1e-4 (design notes, "The sampler
+table and the solver's tolerance"). So
 the split of the SFDR miss between the sampler's bend and the drawn array's ratio errors that
 `make sfdr-sources` gave on 8d625ef (a straight sampler 76.1 dB, ideal ratios 70.9 dB at tt) rests
 on a sampler table that is mostly numerical, and it is not rerun here. A bit's weight adds its a
 and b halves, so its error is larger than a group's: against the array's mean unit the bits are
-within 0.067 LSB of their weights at tt and 0.074 LSB at fast. The correction adds up to 0.3 dB
+within 0.067 LSB of their weights at tt and 0.074 LSB at fast (`make sfdr-sources` on the run of
+8d625ef; the drawn array has not changed since). The correction adds up to 0.3 dB
 at slow, where the MSB steps are left short. Every planted fault is caught in the same run:
 `slow_msb_rise` by settling_error, `slow_b7_rise` by the model's SNDR, `stream_e0_from_raw` by
 stream_reassembly, `slice_rest_from_halves` by logic_recovery, `root_gate_before_eoc` and
