@@ -222,7 +222,7 @@ in `benches/` and `model/`. Every converter bench but `channel_switch`, `crossta
 | function_tt, largest deviation of a -1 dBFS sine from its fit | ≤ 2 LSB | 0.49 | | | same netlists |
 | offset, worst of 10 mismatch seeds | ≤ 8 LSB | 2.5 | | | same netlists |
 | power (vdda 2.50 pJ and vref 1.89 pJ a conversion), analog alone | ≤ 6 µW | 0.88 | | | same netlists |
-| droop over one conversion | ≤ 1 LSB | | | 0.037 | same netlists |
+| droop over one conversion, bottom plates at a code-1023 end state from the first evaluation on | ≤ 1 LSB | | | 0.037 | same netlists |
 | decision_time at 1 mV | ≤ 25 ns | | 2.83 | | extracted comparator |
 | comparator_noise, .noise estimate (stretch) | ≤ 0.5 mV rms | 0.23 | 0.19 | 0.27 | extracted comparator |
 | settling_error, b8, b7 and b6 steps at the next decision (own row) | ≤ 0.7 LSB | 0.058 | 0.601 | 0.0017 | whole core, comparator, array and drivers extracted |
